@@ -1,0 +1,34 @@
+* MACSEL core: pass array, sense device and drain equalizer
+
+.subckt core VIN VSS GATE VOUT ISNS EQO EQG NB
+
+* pass array
+* 250 unit fingers of 12 um x 0.5 um
+XMP VOUT GATE VIN VIN sg13_hv_pmos w=3000u l=0.5u ng=250 as=573.6p ad=570p ps=3120u pd=3095u
+XCG GATE VSS cparasitic c=500f
+XCOUT VOUT VSS cparasitic c=1p
+
+* sense device
+* one unit finger, so the ratio is 1:250
+XMS SD GATE VIN VIN sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XCSD SD VSS cparasitic c=30f
+
+* drain-equalizing OTA
+* NMOS pair at 0.6 uA a side; SD on the inverting side
+XMA OA VOUT TAILQ VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMB EQO SD TAILQ VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMT TAILQ NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML1 OA OA VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML2 EQO OA VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCQ EQO VSS cap_cmim w=26u l=26u
+
+* level shifter
+* NMOS follower at 2.4 uA moves the OTA output down by one VGS
+XMF VIN EQG LS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMFS LS NB VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* drain equalizer
+* its own n-well tied to SD removes body effect; wide enough for 80 uA with 0.3 V across it
+XM4 ISNS LS SD SD sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+.ends core

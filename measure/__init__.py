@@ -1,0 +1,1 @@
+# MACSEL measurement package

@@ -1,0 +1,62 @@
+# Tests of the results table generator
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import results_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+LIMITS = CASES / "results_limits.toml"
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_and_status_in_both_orders(tmp_path, order):
+    lines = ["gain,tt a,4.5,%,schematic", "gain,ss b,-9.5,%,schematic",
+             "droop,tt a,120,mV,schematic", "droop,ss b,260,mV,schematic",
+             "margin,tt a,60,deg,schematic", "margin,ff b,48,deg,schematic"]
+    values = write_values(tmp_path / "values.csv", lines[::order])
+    text = results_table.table(results_table.read_rows([LIMITS]), results_table.read_values(values))
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
+    assert "-9.5 %" in rows["gain"] and "ss b" in rows["gain"] and "| met |" in rows["gain"]
+    assert "260 mV" in rows["droop"] and "| missed |" in rows["droop"]
+    assert "48 deg" in rows["margin"] and "ff b" in rows["margin"] and "| met |" in rows["margin"]
+    assert "not measured" in rows["model"]
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(results_table.TableError, match="values.csv"):
+        results_table.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    values = write_values(tmp_path / "values.csv", ["gain,tt,abc,%,schematic"])
+    with pytest.raises(results_table.TableError, match="not a number"):
+        results_table.read_values(values)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ngain,1\n")
+    with pytest.raises(results_table.TableError, match="columns"):
+        results_table.read_values(path)
+
+
+def test_readme_block_is_replaced_once(tmp_path):
+    text = f"intro\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n"
+    assert results_table.replace_block(text, "new") == f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\ntail\n"
+    with pytest.raises(results_table.TableError):
+        results_table.replace_block("no markers", "new")
+
+
+def test_cli_fails_without_output(tmp_path, capsys):
+    assert results_table.main(["--values", str(tmp_path / "none.csv"), "--config", str(LIMITS)]) == 1
+    assert capsys.readouterr().out == ""
