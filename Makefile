@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps gmid test sim check clean
+.PHONY: deps gmid test sim check plots clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -20,6 +20,10 @@ sim: deps
 check: test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
+
+plots: deps
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ XMP1 NB PB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2 PB PB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * start-up
-* XMS2 leaks about 0.2 uA into SX while the multiplier is off; XMS3 outsinks it once NB is up
+* XMS2 leaks up to 1 uA into SX (VIN = 3.3 V) while the multiplier is off; XMS3 outsinks it once NB is up
 XMS2 SX VSS VIN VIN sg13_hv_pmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS3 SX NB VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMS1 PB SX NB VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -88,8 +88,8 @@ def _ac_plot(path, names):
     return freq.real, vectors
 
 
-def measure(folder, driver, load, vraw="loop_v.raw", iraw="loop_i.raw", source="vinj"):
-    """Loop figures from the two injection runs in FOLDER."""
+def loop_gain(folder, driver, load, vraw="loop_v.raw", iraw="loop_i.raw", source="vinj"):
+    """Frequencies and the combined loop gain T of the two injection runs in FOLDER."""
     v_path = folder / vraw
     i_path = folder / iraw
     freq_v, (v_d, v_l) = _ac_plot(v_path, [f"v({driver})", f"v({load})"])
@@ -102,8 +102,12 @@ def measure(folder, driver, load, vraw="loop_v.raw", iraw="loop_i.raw", source="
     t_v = voltage_loop_gain(v_d, v_l)
     t_i = current_loop_gain(i_inj)
     with np.errstate(divide="ignore", invalid="ignore"):
-        t = combine(t_v, t_i)
-    return loop_figures(freq_v, t)
+        return freq_v, combine(t_v, t_i)
+
+
+def measure(folder, driver, load, vraw="loop_v.raw", iraw="loop_i.raw", source="vinj"):
+    """Loop figures from the two injection runs in FOLDER."""
+    return loop_figures(*loop_gain(folder, driver, load, vraw, iraw, source))
 
 
 def compute(argv=None):

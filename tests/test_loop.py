@@ -1,14 +1,11 @@
 # Tests of the Middlebrook loop-gain figures
 
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from cli import run_measure, run_ngspice
 from scipy.optimize import brentq
 
 from measure import loop
@@ -124,15 +121,7 @@ def write_loop_files(folder, freq, v_d, v_l, i_inj, driver="vout", load="vsns", 
 
 
 def run_cli(args, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "measure.loop", *args],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    return run_measure("loop", args, folder)
 
 
 def parse_figures(stdout):
@@ -398,15 +387,7 @@ def test_cli_failures_print_no_figure(damage, message, tmp_path):
 def test_ngspice_deck_matches_the_analytic_loop(tmp_path):
     # Proves the injection polarities of a real ngspice run: E-source
     # amplifier -1000 with a 1 kHz RC pole, Rd = 5k, load 10k || 100p.
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    run = subprocess.run(
-        ["ngspice", "-b", str(CASES / "loop_ideal.cir")],
-        cwd=tmp_path,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_ngspice(CASES / "loop_ideal.cir", tmp_path)
     plot_v = read_raw(tmp_path / "loop_v.raw").plot("AC Analysis")
     plot_i = read_raw(tmp_path / "loop_i.raw").plot("AC Analysis")
     freq = plot_v.vector("frequency").real

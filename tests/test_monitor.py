@@ -1,14 +1,11 @@
 # Tests of the monitor gain error from DC sweeps
 
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from cli import run_measure, run_ngspice
 
 from measure import monitor
 from measure.raw import MeasureError, write_raw
@@ -77,15 +74,7 @@ def test_load_outside_the_sweep_fails():
 
 
 def run_cli(args, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "measure.monitor", *args],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    return run_measure("monitor", args, folder)
 
 
 @pytest.mark.parametrize(
@@ -103,15 +92,7 @@ def test_cli_prints_both_files_in_order(sweep_name, binary, tmp_path, capsys, mo
 def test_ngspice_sweep(tmp_path):
     # Mirror gain 0.0042 of the load plus 1.2 uA through Rout; 1 uA leaks
     # into 600k when the IMON pin sits at 0.6 V.
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    run = subprocess.run(
-        ["ngspice", "-b", str(CASES / "monitor_sweep.cir")],
-        cwd=tmp_path,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_ngspice(CASES / "monitor_sweep.cir", tmp_path)
     cli = run_cli(["--ratio", "250", "--loads", "2m,5m,10m,20m"], tmp_path)
     assert cli.returncode == 0, cli.stderr
     values = [float(line.split(" = ")[1]) for line in cli.stdout.splitlines()]

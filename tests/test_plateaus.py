@@ -1,13 +1,11 @@
 # Tests of the function-bench plateau figures
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from cli import run_measure
 
 from measure import plateaus
 from measure.raw import MeasureError, write_raw
@@ -76,15 +74,7 @@ def test_monitor_threshold_is_inclusive_at_2ma():
 
 
 def run_cli(args, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "measure.plateaus", *args],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    return run_measure("plateaus", args, folder)
 
 
 @pytest.mark.parametrize("binary", [True, False])

@@ -1,14 +1,11 @@
 # Tests of the ngspice raw file reader
 
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from cli import run_measure, run_ngspice
 
 from measure.raw import MeasureError, RawError, format_number, read_raw, run_folder, write_raw
 
@@ -21,15 +18,7 @@ R1, R2, C1 = 1e3, 1e6, 1e-9
 
 def ngspice_files(tmp_path):
     """Run the RC deck; return the (ascii, binary) raw files it writes."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    run = subprocess.run(
-        ["ngspice", "-b", str(CASES / "rc_multi.cir")],
-        cwd=tmp_path,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_ngspice(CASES / "rc_multi.cir", tmp_path)
     return tmp_path / "rc_multi_asc.raw", tmp_path / "rc_multi_bin.raw"
 
 
@@ -248,16 +237,8 @@ def test_cli_reports_raw_errors_without_figures(tmp_path):
     path = tmp_path / "step.raw"
     write_raw(path, [("Transient Analysis", [("time", time), ("v(vout)", 1.2 + 0 * time)])])
     path.write_bytes(path.read_bytes()[:-8])
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     args = ["step", "--rise", "20u", "--rise-end", "21u", "--fall", "60u", "--fall-end", "61u"]
-    run = subprocess.run(
-        [sys.executable, "-m", "measure.transient", *args],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    run = run_measure("transient", args, tmp_path)
     assert run.returncode != 0
     assert not FIGURE_LINE.search(run.stdout)
     assert "truncated data" in run.stderr

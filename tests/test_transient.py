@@ -1,13 +1,11 @@
 # Tests of the load-step figures
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from cli import run_measure
 from scipy.optimize import brentq
 
 from measure import transient
@@ -223,15 +221,7 @@ def test_parse_value_rejects_garbage(text):
 
 
 def run_cli(args, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "measure.transient", *args],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    return run_measure("transient", args, folder)
 
 
 STEP_ARGS = ["step", "--rise", "20u", "--rise-end", "21u", "--fall", "60u", "--fall-end", "61u"]
