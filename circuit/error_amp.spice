@@ -6,7 +6,7 @@
 XM0 TAIL PB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair near threshold
-* wells tied to TAIL; 20 um2 each keeps the input offset near 1 mV
+* wells tied to TAIL; 20 um2 each for about 1 mV of offset sigma
 XM1 FA VFB TAIL TAIL sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM2 FB VREFS TAIL TAIL sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 

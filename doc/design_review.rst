@@ -5,7 +5,9 @@ The plan was reviewed before design, and a second reading of the plan added five
 cases. Each finding below names the case that fails, how serious it is, what the
 design does about it, and the sign-off row or test that covers it. Rows are the
 entries of ``signoff/macsel.limits.toml`` and ``signoff/macsel.toml``, run by
-``signoff run signoff/macsel.toml`` on the schematic at every corner.
+``signoff run signoff/macsel.toml`` on the schematic at every corner. Figures in
+the fix column come from ngspice decks run by hand on the schematic while the fix
+was made.
 
 .. list-table::
    :header-rows: 1
