@@ -3,14 +3,26 @@
 .subckt core VIN VSS GATE VOUT ISNS EQO EQG NB
 
 * pass array
-* 250 unit fingers of 12 um x 0.5 um
-XMP VOUT GATE VIN VIN sg13_hv_pmos w=3000u l=0.5u ng=250 as=573.6p ad=570p ps=3120u pd=3095u
+* 500 unit fingers of 6 um x 0.5 um in ten rows of 50, one instance a row as drawn,
+* so that each row's length draw is its own
+XMP0 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP1 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP2 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP3 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP4 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP5 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP6 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP7 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP8 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
+XMP9 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
 XCG GATE VSS cparasitic c=500f
 XCOUT VOUT VSS cparasitic c=1p
 
 * sense device
-* one unit finger, so the ratio is 1:250
-XMS SD GATE VIN VIN sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* two unit fingers placed common-centroid, so the ratio is 1:250; separate instances
+* so that their length draws average
+XMS0 SD GATE VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMS1 SD GATE VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XCSD SD VSS cparasitic c=30f
 
 * drain-equalizing OTA
