@@ -1,9 +1,10 @@
 # Monitor mismatch attempts
 
-The specification's limit is a monitor gain error within 10 % in the fixed-seed mismatch run (16 samples, both VIN ends, pin at 0 and 0.6 V, 2 to 20 mA). The figures come from `signoff run signoff/macsel.toml` on the schematic.
+The specification's limit is a monitor gain error within 10 % in the fixed-seed mismatch run (16 samples, both VIN ends, pin at 0 and 0.6 V, 2 to 20 mA). Each attempt below was run with `signoff sim signoff/macsel.toml monitor --corner tt --samples 16` on the schematic, and the sigma is taken over the 32 values of each load (16 seeds, two pin voltages). The phase margin at 0.1 mA is the worst of both VIN ends on ff_hot, from `signoff sim signoff/macsel.toml loop --corner ff_hot --at iload=100u`.
 
-| Attempt | Sense path | Result |
-|---|---|---|
-| 1 | One 12 um x 0.5 um sense finger, 200 um2 NMOS mirror, 160 um2 PMOS mirror, OTA pair of 10 um2 | 2.6 to 2.7 % sigma; the worst of 256 values was 7.3 % in one run and 11.4 % (4 values above 10 %) after devices were added elsewhere, which moved the fixed-seed draws |
+| Attempt | Sense path | Sigma at 2 mA | Sigma at 20 mA | Worst value | Phase margin at 0.1 mA, ff_hot |
+|---|---|---|---|---|---|
+| 1 | One 12 um x 0.5 um sense finger, pass as one instance of 250 fingers, 200 um2 NMOS mirror at 2 um, 160 um2 PMOS mirror at 1 um | 4.0 % | 2.2 % | 11.4 % (4 of 256 values above 10 %) | 48.7 deg |
+| 2 | Two 6 um x 0.5 um sense fingers as separate instances, pass as ten instances of 50 such fingers, 1000 um2 NMOS mirror at 5 um, 640 um2 PMOS mirror at 2 um | 1.5 % | 0.7 % | 5.8 % | 48.3 deg |
 
-The sense finger's threshold mismatch dominates: 6 um2 gives about 2.5 % sigma at its gm/ID. The next attempt is a sense device of two or three unit fingers with the pass array grown to match, which keeps 1:250 and halves that term; it changes the core that is still to be drawn, so it is made together with the layout.
+Before attempt 2 the sources of the spread were separated in ngspice decks run by hand on the core, the monitor mirror and the bias alone, with VOUT held at 1.2 V and mismatch enabled on one group of devices at a time (24 seeds each, 2 mA). The sense finger gave 2.2 %, the pass drawn as one instance 1.1 %, the NMOS mirror 1.5 % and the PMOS mirror 1.2 %. The sense finger's threshold term (1.84 mV at gm/ID 11) is the one that attempt 2 leaves in place, because only a larger or longer array would reduce it, and both raise C_G.
