@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps gmid test sim check plots clean
+.PHONY: deps gmid test sim layout extracted core-plot check plots clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -14,10 +14,21 @@ gmid: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+layout: deps
+	$(PYTHON) layout/core.py --out build/gds/core.gds
+
+extracted: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/merge_core.py
+
+core-plot: layout
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
+	$(PYTHON) scripts/core_plot.py
+
 sim: deps
 	signoff sim signoff/macsel.toml function --corner tt
 
-check: test
+check: test extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

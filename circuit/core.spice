@@ -15,20 +15,20 @@ XMP6 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6
 XMP7 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
 XMP8 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
 XMP9 VOUT GATE VIN VIN sg13_hv_pmos w=300u l=0.5u ng=50 as=58.8p ad=57p ps=331.6u pd=319u
-XCG GATE VSS cparasitic c=500f
-XCOUT VOUT VSS cparasitic c=1p
 
 * sense device
 * two unit fingers placed common-centroid, so the ratio is 1:250; separate instances
 * so that their length draws average
 XMS0 SD GATE VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMS1 SD GATE VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCSD SD VSS cparasitic c=30f
+* isolation dummies beside the sense fingers, gates tied to VIN, between SD and VIN
+XMDS0 SD VIN VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.28p ad=2.28p ps=12.76u pd=12.76u
+XMDS1 SD VIN VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.28p ad=2.28p ps=12.76u pd=12.76u
 
 * drain-equalizing OTA
 * NMOS pair at 0.6 uA a side; SD on the inverting side
-XMA OA VOUT TAILQ VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMB EQO SD TAILQ VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMA OA VOUT TAILQ VSS sg13_hv_nmos w=10u l=1u ng=4 as=1.9p ad=1.9p ps=11.52u pd=11.52u
+XMB EQO SD TAILQ VSS sg13_hv_nmos w=10u l=1u ng=4 as=1.9p ad=1.9p ps=11.52u pd=11.52u
 XMT TAILQ NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML1 OA OA VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML2 EQO OA VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
