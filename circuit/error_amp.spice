@@ -1,6 +1,6 @@
 * MACSEL error amplifier and gate driver
 
-.subckt error_amp VIN VSS VREF VFB VSNS GATE PB NB NCAS PCAS
+.subckt error_amp VIN VSS VREF VFB GATE PB NB NCAS PCAS VREFS COPY
 
 * tail
 XM0 TAIL PB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -37,45 +37,79 @@ XRZ N1 NZ VSS rppd w=1u l=140u
 XCZ NZ VSS cap_cmim w=155u l=155u
 XCN1 N1 VSS cparasitic c=20f
 
-* load-step detector
-* GS follows VSNS through XCS and rests at the replica's VGS through XRS; 1 MOhm
-* against 20 pF holds a step for about 20 us, and XMDN is 60 replicas wide
-XMSR GR GR VSS VSS sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMSRS GR PB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRS GR GS VSS rhigh w=0.5u l=340u
-XCS VSNS GS cap_cmim w=115u l=115u
+* dip path: reference follower
+* shunt sized to source the comparator's full current from US = VREFS + VSG
+XMUF US UX VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* follower at 0.12 uA, a quarter of the comparator's width
+XMUA UZ VREFS US US sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* fold sink, 1/8 of the bias unit
+XMUS UZ NB VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* folding cascode
+XMUG UX NCAS UZ VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* shunt gate pull-up, 1/32 of the unit, leaves the follower 0.12 uA
+XMUP UX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dip boost
-* XMDN can sink 1.5 times what XMDP sources, so DQ rests near VIN - VSG on the clamp XMDK
-* and XMDC is off; a dip of more than n Vt ln 1.5 starves XMDN and the surplus, up to
-* 48 uA, charges Cz directly. DIBL raises the ratio to about 2 at the rest voltage of DQ,
-* which widens the dead zone; a cascode that held the ratio at its nominal value let the
-* recovery from a load release trip the boost and hold VOUT high.
-* Fed into N1 instead, the surplus made the loop ring without end.
-* XMDB opens only with DQ high; without it XMDC leaks from NZ once N1 rises above about
-* 1.2 V (1.8 V, 20 mA), which took 35 dB of loop gain at ss_hot.
-* PBF reaches PB through the same 20 us as GS reaches GR, so the boost stays off while the
-* detector settles at power-up.
-XRPF PB PBF VSS rhigh w=0.5u l=340u
-XCPF VIN PBF cap_cmim w=115u l=115u
-XMDN DQ GS VSS VSS sg13_hv_nmos w=600u l=0.5u ng=48 as=117.8p ad=114p ps=643.8u pd=618.2u
-XMDP DQ PBF VIN VIN sg13_hv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-XMDK DQ DQ VIN VIN sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMDC DX PCAS DQ VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMDB DX DQ NZ VSS sg13_hv_nmos w=40u l=0.6u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* dip path: comparator and dead zone
+* 10 kOhm bounds the slope near 2 mS at GATE per volt of VFB
+XRUC US UR VSS rppd w=1u l=38u
+* four followers wide, so it rests at 0.5 uA
+XMUC UD VFB UR UR sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 1.5 times the comparator's rest current sets the dead zone
+XMUK UD NB VSS VSS sg13_hv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* diode for the current above the dead zone
+XMUM UD UD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* overshoot boost
-* XMON sinks a quarter of what XMOP sources, so OQ rests on the clamp XMOK and XMOC is off;
-* a rise of more than n Vt ln 4 pulls the excess out of N1. XMOL caps the pull near 5 uA,
-* because an unbounded pull made a limit cycle at 0.1 mA on ss_cold. Its own detector node
-* GO settles in 10 us; on GS, with 20 us, it braked the soft start to 500 us on ss_cold.
-XRO GR GO VSS rhigh w=0.5u l=340u
-XCO VSNS GO cap_cmim w=81.6u l=81.6u
-XMON OQ GO OS VSS sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMOL OS NB VSS VSS sg13_hv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XMOP OQ PB VIN VIN sg13_hv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMOK OQ OQ VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMOC N1 NCAS OQ VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* dip path: outputs
+* 20 times the diode, sinks up to about 100 uA from GATE
+XMUO GATE UD VSS VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 4 times the diode into the NZ feed mirror, a fifth of the GATE current
+XMUZ UP UD VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* feed mirror diode
+XMUQ UP UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* XMUU holds UP at VIN while XMUZ is off, so the feed XMUN rests at VSG = 0 and leaks
+* nothing into Cz; XMUZ must outsink its 40 nA before the feed conducts
+XMUU UP PB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* feed into Cz, equal to its diode
+XMUN NZ UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* release path: feedback follower
+* shunt as in the dip path
+XMOF OS OX VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* follower on VFB at 0.12 uA
+XMOA OZ VFB OS OS sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* fold sink, 1/8 of the unit
+XMOS OZ NB VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* folding cascode
+XMOG OX NCAS OZ VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* shunt gate pull-up, 1/32 of the unit
+XMOP OX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* release path: comparator and dead zone
+* 5 kOhm, with the halved mirror gain, bounds the slope near 2 mS
+XROC OS OR VSS rppd w=1u l=19u
+* compares VREFS with the shifted VFB, rests at 0.5 uA
+XMOC OD VREFS OR OR sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 1.5 times the rest current sets the dead zone
+XMOK OD NB VSS VSS sg13_hv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* diode for the current above the dead zone
+XMOM OD OD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* release path: outputs
+* twice the diode out of Cz, a fifth of the GATE current
+XMOZ NZ OD VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* equal to the diode, into the PMOS mirror
+XMOE OP OD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PMOS mirror diode
+XMOQ OP OP VIN VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* holds XMOR off while XMOE is off
+XMOU OP PB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 10 times the diode, sources up to about 100 uA into GATE
+XMOR GATE OP VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* driver copy
+* a tenth of XMD with ten times XRD, drawn through the release sink's mirror
+XMC COPY N1 CS VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRC CS VSS VSS rppd w=2u l=100u
 
 * gate driver
 * 1:100 to the pass array, so the driver current tracks the load; XRD degenerates the
