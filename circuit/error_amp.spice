@@ -54,8 +54,8 @@ XMUP UX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRUC US UR VSS rppd w=1u l=38u
 * four followers wide, so it rests at 0.5 uA
 XMUC UD VFB UR UR sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 1.5 times the comparator's rest current sets the dead zone
-XMUK UD NB VSS VSS sg13_hv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* 1.25 times the comparator's rest current sets the dead zone
+XMUK UD NB VSS VSS sg13_hv_nmos w=1.83u l=2u as=0.6222p ad=0.6222p ps=4.34u pd=4.34u
 * diode for the current above the dead zone
 XMUM UD UD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -67,7 +67,7 @@ XMUZ UP UD VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * feed mirror diode
 XMUQ UP UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * XMUU holds UP at VIN while XMUZ is off, so the feed XMUN rests at VSG = 0 and leaks
-* nothing into Cz; XMUZ must outsink its 40 nA before the feed conducts
+* nothing into Cz; XMUZ must outsink its 80 nA before the feed conducts
 XMUU UP PB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * feed into Cz, equal to its diode
 XMUN NZ UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -85,12 +85,12 @@ XMOG OX NCAS OZ VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOP OX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * release path: comparator and dead zone
-* 5 kOhm, with the halved mirror gain, bounds the slope near 2 mS
-XROC OS OR VSS rppd w=1u l=19u
+* 10 kOhm, with half the dip path's mirror gain, bounds the slope near 1 mS
+XROC OS OR VSS rppd w=1u l=38u
 * compares VREFS with the shifted VFB, rests at 0.5 uA
 XMOC OD VREFS OR OR sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 1.5 times the rest current sets the dead zone
-XMOK OD NB VSS VSS sg13_hv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* 1.25 times the rest current sets the dead zone
+XMOK OD NB VSS VSS sg13_hv_nmos w=1.83u l=2u as=0.6222p ad=0.6222p ps=4.34u pd=4.34u
 * diode for the current above the dead zone
 XMOM OD OD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -24,8 +24,8 @@ XMK SD NB VSS VSS sg13_hv_nmos w=1.9u l=2u as=0.646p ad=0.646p ps=4.48u pd=4.48u
 XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sink
-* switch from VOUT, wide enough for 1 mA with SD near 1 V
-XMO VOUT SD SY VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+* switch from VOUT, wide enough for about 2 mA with SD near 1 V
+XMO VOUT SD SY VSS sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 * cap at 40 times the driver current
 XMCAP SY CAPG VSS VSS sg13_hv_nmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
