@@ -16,6 +16,16 @@ XM2 FB VREFS TAIL TAIL sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.6
 XRSS VREF VREFS VSS rhigh w=0.5u l=340u
 XCSS VREFS VSS cap_cmim w=115u l=115u
 
+* soft-start reset
+* VREF is present before VIN, so XCSS starts charged; XCSR lifts SR with the VIN ramp
+* and XMSR empties XCSS until the bias is up and XMSN lets SR go, so the reference
+* restarts from 0 V and the transient paths see no error at power-up
+XCSR VIN SR cap_cmim w=10u l=10u
+* turns the reset off once NB is up
+XMSN SR NB VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 um long, so its leakage through XRSS moves VREFS by well under 1 mV at ff_hot
+XMSR VREFS SR VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * folding sinks
 XM3 FA NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4 FB NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -37,13 +47,19 @@ XRZ N1 NZ VSS rppd w=1u l=140u
 XCZ NZ VSS cap_cmim w=155u l=155u
 XCN1 N1 VSS cparasitic c=20f
 
+* dip path: slow enable
+* NBS reaches NB about 80 us after the bias starts, so the dip path stays off until
+* VOUT has followed the soft start
+XRUB NB NBS VSS rhigh w=0.5u l=340u
+XCUB NBS VSS cap_cmim w=140u l=140u
+
 * dip path: reference follower
 * shunt sized to source the comparator's full current from US = VREFS + VSG
 XMUF US UX VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * follower at 0.12 uA, a quarter of the comparator's width
 XMUA UZ VREFS US US sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* fold sink, 1/8 of the bias unit
-XMUS UZ NB VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fold sink, 1/8 of the bias unit, from the slow enable
+XMUS UZ NBS VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * folding cascode
 XMUG UX NCAS UZ VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * shunt gate pull-up, 1/32 of the unit, leaves the follower 0.12 uA

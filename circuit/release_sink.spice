@@ -20,7 +20,7 @@ XMC SD VREFS SS SS sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * 1.3 times the rest current: the dead zone, 0.26 n Vt on VFB, must stay under the
 * 36 mV that VOUT may be above 1.2 V 50 us after a release
 XMK SD NB VSS VSS sg13_hv_nmos w=1.9u l=2u as=0.646p ad=0.646p ps=4.48u pd=4.48u
-* long diode, so the sink gets about 270 times the excess
+* long diode, 1/2000 of the switch in W/L, so a microampere above the dead zone opens it
 XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sink

@@ -14,14 +14,25 @@ At ss_cold and VIN = 1.8 V the boost's PMOS cascode XMDC needs the detector node
 
 ## DC-coupled paths on GATE
 
-The detectors above were replaced by paths that compare VFB with the soft-started VREFS. Each path holds its comparator's source at VREFS + VSG (or VFB + VSG) with a folded flipped-voltage follower, so the comparator's current grows with the error without a tail to bound it. Its drain feeds a diode that conducts only the current above 1.5 times the comparator's rest current, and that diode is mirrored onto GATE and, at a fifth of the GATE current, into Cz. The figures below come from hand-run ngspice decks on the schematic, with the stimulus of `benches/step.sp` (1 to 10 mA) and of `benches/fullrange.sp` (0.1 to 20 mA). Those decks are not kept.
+The detectors above were replaced by paths that compare VFB with the soft-started VREFS (`circuit/error_amp.spice`). A folded flipped-voltage follower holds the dip comparator's source at VREFS + VSG, so the comparator's current grows with the error and no tail bounds it. Its drain feeds a diode that conducts only the current above a fixed multiple of the comparator's rest current (the dead zone), and that diode is mirrored onto GATE and, at a fifth of the GATE current, into Cz.
 
-| Attempt | Dip path | 1 to 10 mA (tt 1.8 V, ss_cold 1.8 V, ff_hot 3.3 V) | 0.1 to 20 mA (same points) |
+Attempts 6 to 12 were simulated on the schematic in hand-run ngspice decks with the stimulus of `benches/step.sp` (1 to 10 mA) and of `benches/fullrange.sp` (0.1 to 20 mA), and attempt 10 also by `signoff sim` on the step and fullrange benches. Those decks are not kept. Where a form was run at all ten corner and supply points, the table gives the points above 250 mV.
+
+| Attempt | Dip path | 1 to 10 mA | 0.1 to 20 mA |
 |---|---|---|---|
-| 6 | Comparator 4 um x 2 um, mirror gain 20, 10 kOhm source resistor | 653, 663, not run | not run |
-| 7 | Comparator 10 um x 0.5 um, 5 kOhm | 321, 322, 315 mV | not run |
-| 8 | Comparator 20 um x 0.5 um at 0.5 uA, mirror gain 80, 10 kOhm | 1010, 1146, 1126 mV, an endless 8 MHz oscillation with the release path (doc/failures/path_oscillation.md) | not run |
-| 9 | Mirror gain 20, 5 kOhm, a fifth into Cz | 209, 226, 225 mV | 888, 1158, 631 mV, the path rising in growing pulses |
-| 10 | Mirror gain 20, 10 kOhm, a fifth into Cz (the design in `circuit/error_amp.spice`) | see the table below | 424, 438, 1029 mV |
+| 6 | Comparator 4 um x 2 um, mirror gain 20, 10 kOhm in its source | 653 mV at tt, 663 mV at ss_cold (1.8 V) | not run |
+| 7 | Comparator 10 um x 0.5 um, 5 kOhm | 321 mV at tt, 322 mV at ss_cold (1.8 V), 315 mV at ff_hot (3.3 V) | not run |
+| 8 | Comparator 20 um x 0.5 um at 0.5 uA, mirror gain 80, 10 kOhm | above 1 V everywhere, in an 8 MHz oscillation with the release path | not run |
+| 9 | Mirror gain 20, 5 kOhm, dead zone 1.5 times the rest current | ss_hot 288 and 252 mV, ff_cold at 3.3 V oscillating (1201 mV) | 888 mV at tt (1.8 V), 1158 mV at ss_cold (1.8 V), 631 mV at ff_hot (3.3 V) |
+| 10 | Mirror gain 20, 10 kOhm | ss_hot 332 and 288 mV, ss_cold 264 mV at 1.8 V | 424 mV at tt (1.8 V), 438 mV at ss_cold (1.8 V), 1029 mV at ff_hot (3.3 V) |
+| 11 | Biases that follow the gate diode's current (a 1/30 copy from GATE plus 20 nA), dead zone twice the rest current | 326 mV at tt (1.8 V), 411 mV at ss_hot (1.8 V), 268 mV at ff_cold (3.3 V) | 740, 1151 and 1024 mV at tt (1.8 V), ss_hot (1.8 V) and ff_hot (3.3 V) |
+| 12 | Attempt 13 with a mirror gain of 40 and 15 or 20 kOhm | oscillating at 3.3 V on tt, ff_cold and ff_hot | not run |
+| 13 | Attempt 10 with a dead zone of 1.25 times the rest current (the design) | see below | see below |
 
-Attempt 10 meets the specification's step. The step across the whole load range still fails because the dip path at 0.1 mA sees a gate diode carrying about 1 uA, so GATE and VOUT form a loop of two integrators that the path's own delay makes ring (doc/failures/light_load_dip.md). A larger output device and a feed of half the path's current into Cz made the ringing grow at tt as well. The next form to try makes the path's slope follow the gate diode's current, which also sets the gate pole, so that the path is damped at light load and strong at heavy load.
+Attempt 13 is the design. The figures of its signoff runs are in the table below.
+
+FINAL_UNDER_TABLE
+
+The specification's step is still missed at ss_hot, and the step across the whole load range is missed everywhere. Two limits meet here. The loop that the dip path closes holds GATE and VOUT, and while the gate diode carries little current both act nearly as integrators. The path is damped only if its slope stays below about the gate diode's transconductance, which is 30 uS at 0.1 mA and 0.3 mS at 1 mA (doc/failures/light_load_dip.md). A steeper path rings at ff_cold, and a gentler one leaves the slow corners short of current, because at ss_hot the comparator's source sits only 1.06 V above ground and its drain, the mirror diode, runs out of headroom near 45 uA at GATE. Attempt 11 met the damping condition at every load, but its biases are then only tens of nanoamperes at 0.1 mA, so its internal nodes were too slow to catch the edge.
+
+The next form to try keeps the followers' bias fixed, so that the internal nodes stay fast, and scales only the current that reaches GATE with a copy of the gate diode's current, for example through a translinear multiplier ahead of the output mirror. The dip path's diode should also be made wider with its output, to give the ss_hot corner headroom.

@@ -4,4 +4,4 @@
 
 **Cause.** The loop that an active path closes holds VOUT and GATE, two nodes that act nearly as integrators while the diode current is small. An exponential comparator feeding a gain of 80 put its crossover far above the gate pole.
 
-**Fix.** A resistor in the comparator's source (XRUC, XROC) bounds each path's slope near 2 mS at GATE per volt of VFB, the dip path mirrors 20 times and the release path 10 times. The 1 to 10 mA step then settles without ringing.
+**Fix.** A 10 kOhm resistor in each comparator's source (XRUC, XROC) bounds the slope at GATE per volt of VFB, near 2 mS for the dip path, which mirrors 20 times, and near 1 mS for the release path, which mirrors 10 times. The 1 to 10 mA step then settles without ringing.

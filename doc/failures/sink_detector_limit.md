@@ -4,4 +4,4 @@
 
 **Cause.** The switch XMO got only 50 times the comparator's excess current, and its source sat up to 0.2 V above ground on the cap device, which took gate drive from the switch.
 
-**Fix.** The sink's diode was made long (0.3 um x 2 um, about 270 times), the switch 80 um wide and the cap 40 times the driver current. The sink then reaches 800 uA, and the overshoot fell to 242 mV at tt.
+**Fix.** The sink's diode was made long (0.3 um x 2 um) and the switch wider (160 um), so that the switch has 2000 times the diode's W/L, and the cap was raised to 40 times the driver current. The sink then reaches about 800 uA on that release. Its gate is still limited by the comparator's drain headroom, near 1 V.
