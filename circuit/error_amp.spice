@@ -17,9 +17,9 @@ XRSS VREF VREFS VSS rhigh w=0.5u l=340u
 XCSS VREFS VSS cap_cmim w=115u l=115u
 
 * soft-start reset
-* VREF is present before VIN, so XCSS starts charged; XCSR lifts SR with the VIN ramp
-* and XMSR empties XCSS until the bias is up and XMSN lets SR go, so the reference
-* restarts from 0 V and the transient paths see no error at power-up
+* VREF is present before VIN, so XCSS starts charged. XCSR lifts SR with the VIN ramp,
+* and XMSR empties XCSS until the bias is up and XMSN pulls SR low. The reference then
+* restarts from 0 V, and the transient paths see no error at power-up.
 XCSR VIN SR cap_cmim w=10u l=10u
 * turns the reset off once NB is up
 XMSN SR NB VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -83,7 +83,7 @@ XMUZ UP UD VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * feed mirror diode
 XMUQ UP UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * XMUU holds UP at VIN while XMUZ is off, so the feed XMUN rests at VSG = 0 and leaks
-* nothing into Cz; XMUZ must outsink its 80 nA before the feed conducts
+* nothing into Cz. XMUZ must outsink its 80 nA before the feed conducts.
 XMUU UP PB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * feed into Cz, equal to its diode
 XMUN NZ UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
