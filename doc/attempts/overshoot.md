@@ -27,8 +27,16 @@ Attempts 4 to 11 were simulated on the schematic in hand-run ngspice decks with 
 | 10 | Release path biased from the gate diode's current (undershoot attempt 11) | 292 mV at tt (1.8 V), 329 mV at ss_hot (1.8 V), 266 mV at ff_cold (3.3 V) | not run |
 | 11 | 10 kOhm in the release path, sink switch 160 um, dead zones 1.25 times the rest current (the design) | see below | see below |
 
-Attempt 11 is the design. The figures of its signoff runs are in the table below.
+Attempt 11 is the design. The figures of its signoff runs are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
 
-FINAL_OVER_TABLE
+| Corner | 10 to 1 mA, 1.8 V | 10 to 1 mA, 3.3 V | 20 to 0.1 mA, 1.8 V | 20 to 0.1 mA, 3.3 V |
+|---|---|---|---|---|
+| tt | 269 mV | 246 mV | 468 mV | 437 mV |
+| ss_hot | 353 mV | 328 mV | 543 mV | 639 mV |
+| ss_cold | 281 mV | 253 mV | 483 mV | 449 mV |
+| ff_cold | 217 mV | 197 mV | 382 mV | 1861 mV |
+| ff_hot | 278 mV | 258 mV | 496 mV | 472 mV |
 
-Softening the release path removed every oscillation that attempt 9 showed at 3.3 V, at the price of 20 to 40 mV more overshoot at the points that had not rung. Current sourced into GATE takes it away from the gate diode, so the gate pole falls while the release path acts, and a path strong enough for 250 mV at ss_hot rings at ff_cold. The sink is limited by its own detector rather than by its cap: at ss_hot the comparator of a follower biased at 0.12 uA needs about 150 mV on VFB to deliver a few microamperes. The next form to try gives the release path a slope that follows the gate diode's current (attempt 10 showed it stays damped) while keeping the followers' bias fixed, and drives the sink's switch through a PMOS mirror so that its gate is not limited to the comparator's drain headroom.
+After every edge of the full-range profile VOUT is back within 1.164 to 1.236 V 50 us later, and it settles at 0.1 mA with a few microvolts of ripple, except at ff_cold and VIN = 3.3 V. There the dip path's ringing on the step to 20 mA grows into a limit cycle between 0.10 V and 2.01 V that lasts the whole 20 mA plateau (doc/failures/light_load_dip.md).
+
+Softening the release path removed the oscillations of the release path that attempt 9 showed at 3.3 V, at the price of 20 to 40 mV more overshoot at the points that had not rung. Current sourced into GATE takes it away from the gate diode, so the gate pole falls while the release path acts, and a path strong enough for 250 mV at ss_hot rings at ff_cold. The sink is limited by its own detector rather than by its cap: at ss_hot the comparator of a follower biased at 0.12 uA needs about 150 mV on VFB to deliver a few microamperes. The next form to try gives the release path a slope that follows the gate diode's current (attempt 10 showed it stays damped) while keeping the followers' bias fixed, and drives the sink's switch through a PMOS mirror so that its gate is not limited to the comparator's drain headroom.

@@ -29,10 +29,16 @@ Attempts 6 to 12 were simulated on the schematic in hand-run ngspice decks with 
 | 12 | Attempt 13 with a mirror gain of 40 and 15 or 20 kOhm | oscillating at 3.3 V on tt, ff_cold and ff_hot | not run |
 | 13 | Attempt 10 with a dead zone of 1.25 times the rest current (the design) | see below | see below |
 
-Attempt 13 is the design. The figures of its signoff runs are in the table below.
+Attempt 13 is the design. The figures of its signoff runs are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
 
-FINAL_UNDER_TABLE
+| Corner | 1 to 10 mA, 1.8 V | 1 to 10 mA, 3.3 V | 0.1 to 20 mA, 1.8 V | 0.1 to 20 mA, 3.3 V |
+|---|---|---|---|---|
+| tt | 229 mV | 200 mV | 416 mV | 349 mV |
+| ss_hot | 322 mV | 278 mV | 1155 mV | 1140 mV |
+| ss_cold | 259 mV | 223 mV | 433 mV | 379 mV |
+| ff_cold | 185 mV | 158 mV | 308 mV | 1113 mV |
+| ff_hot | 227 mV | 202 mV | 1102 mV | 1017 mV |
 
-The specification's step is still missed at ss_hot, and the step across the whole load range is missed everywhere. Two limits meet here. The loop that the dip path closes holds GATE and VOUT, and while the gate diode carries little current both act nearly as integrators. The path is damped only if its slope stays below about the gate diode's transconductance, which is 30 uS at 0.1 mA and 0.3 mS at 1 mA (doc/failures/light_load_dip.md). A steeper path rings at ff_cold, and a gentler one leaves the slow corners short of current, because at ss_hot the comparator's source sits only 1.06 V above ground and its drain, the mirror diode, runs out of headroom near 45 uA at GATE. Attempt 11 met the damping condition at every load, but its biases are then only tens of nanoamperes at 0.1 mA, so its internal nodes were too slow to catch the edge.
+The specification's step is still missed at ss_hot and at ss_cold with VIN = 1.8 V, and the step across the whole load range is missed everywhere. Two limits meet here. The loop that the dip path closes holds GATE and VOUT, and while the gate diode carries little current both act nearly as integrators. The path is damped only if its slope stays below about the gate diode's transconductance, which is 30 uS at 0.1 mA and 0.3 mS at 1 mA (doc/failures/light_load_dip.md). A steeper path rings at ff_cold, and a gentler one leaves the slow corners short of current, because at ss_hot the comparator's source sits only 1.06 V above ground and its drain, the mirror diode, runs out of headroom near 45 uA at GATE. Attempt 11 met the damping condition at every load, but its biases are then only tens of nanoamperes at 0.1 mA, so its internal nodes were too slow to catch the edge.
 
 The next form to try keeps the followers' bias fixed, so that the internal nodes stay fast, and scales only the current that reaches GATE with a copy of the gate diode's current, for example through a translinear multiplier ahead of the output mirror. The dip path's diode should also be made wider with its output, to give the ss_hot corner headroom.
