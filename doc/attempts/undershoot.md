@@ -28,8 +28,9 @@ Attempts 6 to 12 were simulated on the schematic in hand-run ngspice decks with 
 | 11 | Biases that follow the gate diode's current (a 1/30 copy from GATE plus 20 nA), dead zone twice the rest current | 326 mV at tt (1.8 V), 411 mV at ss_hot (1.8 V), 268 mV at ff_cold (3.3 V) | 740, 1151 and 1024 mV at tt (1.8 V), ss_hot (1.8 V) and ff_hot (3.3 V) |
 | 12 | Attempt 13 with a mirror gain of 40 and 15 or 20 kOhm | oscillating at 3.3 V on tt, ff_cold and ff_hot | not run |
 | 13 | Attempt 10 with a dead zone of 1.25 times the rest current (the design) | see below | see below |
+| 14 | Attempt 13 with the release and sink followers' shunts 3 um wide instead of 8 um, so that they turn off faster | 322 mV at ss_hot (1.8 V), 158 mV at ff_cold (3.3 V), 229 mV at tt (1.8 V), as attempt 13 | 1154 mV at ff_cold (3.3 V), 1017 mV at ff_hot (3.3 V), 416 mV at tt (1.8 V), the limit cycle at ff_cold unchanged |
 
-Attempt 13 is the design. The figures of its signoff runs are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
+Attempt 14 changed nothing and was not kept, so attempt 13 is the design. The figures of its signoff runs are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
 
 | Corner | 1 to 10 mA, 1.8 V | 1 to 10 mA, 3.3 V | 0.1 to 20 mA, 1.8 V | 0.1 to 20 mA, 3.3 V |
 |---|---|---|---|---|
