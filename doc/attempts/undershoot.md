@@ -16,7 +16,7 @@ At ss_cold and VIN = 1.8 V the boost's PMOS cascode XMDC needs the detector node
 
 The detectors above were replaced by paths that compare VFB with the soft-started VREFS (`circuit/error_amp.spice`). A folded flipped-voltage follower holds the dip comparator's source at VREFS + VSG, so the comparator's current grows with the error and no tail bounds it. Its drain feeds a diode that conducts only the current above a fixed multiple of the comparator's rest current (the dead zone), and that diode is mirrored onto GATE and, at a fifth of the GATE current, into Cz.
 
-Attempts 6 to 12 were simulated on the schematic in hand-run ngspice decks with the stimulus of `benches/step.sp` (1 to 10 mA) and of `benches/fullrange.sp` (0.1 to 20 mA), and attempt 10 also by `signoff sim` on the step and fullrange benches. Those decks are not kept. Where a form was run at all ten corner and supply points, the table gives the points above 250 mV.
+Attempts 6 to 12 and 14 were simulated on the schematic in hand-run ngspice decks with the stimulus of `benches/step.sp` (1 to 10 mA) and of `benches/fullrange.sp` (0.1 to 20 mA), and attempt 10 also by `signoff sim` on the step and fullrange benches. Those decks are not kept. Where a form was run at all ten corner and supply points, the table gives the points above 250 mV.
 
 | Attempt | Dip path | 1 to 10 mA | 0.1 to 20 mA |
 |---|---|---|---|
