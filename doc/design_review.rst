@@ -2,12 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design, and a second reading of the plan added five
-cases. Each finding below names the case that fails, how serious it is, what the
-design does about it, and the sign-off row or test that covers it. Rows are the
-entries of ``signoff/macsel.limits.toml`` and ``signoff/macsel.toml``, run by
-``signoff run signoff/macsel.toml`` on the schematic at every corner. Figures in
-the fix column come from ngspice decks run by hand on the schematic while the fix
-was made.
+cases (R1 to R7, S1 to S5). The first cut was then run at every corner, and that
+run and a second reading of the revised plan added twelve more (F1 to F7, R8 to
+R12, in the second table). Each finding names the case that fails, how serious
+it is, what the design does about it, and the sign-off row, run or test that
+covers it. Rows are the entries of ``signoff/macsel.limits.toml``,
+``signoff/core.limits.toml`` and ``signoff/macsel.toml``, run by ``signoff run``
+at every corner, with the core extracted from its layout and every other block
+on the schematic. Figures in the fix column come from ngspice decks run by hand
+on the schematic while the fix was made, unless they name a ``signoff`` run.
+In the second table, figures come from ``signoff run signoff/macsel.toml`` on
+the commit that carries this file unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +27,9 @@ was made.
      - 1 to 10 mA step in 1 us: through Rz, N1 moves only 0.175 V per volt of
        droop, so the linear loop alone gives 0.34 to 0.9 V of undershoot.
      - Blocks undershoot
-     - Dip boost in the error amplifier: a VSS-referenced detector coupled to
-       VSNS starves a current sink past n Vt ln 1.25, and the surplus (up to
-       48 uA) charges Cz. Still missed at ss_cold, VIN = 1.8 V; listed pending.
+     - First a dip boost coupled to VSNS, which failed as F2 and F3 show; now
+       the DC-coupled dip path of F2. Still missed at ss_hot and at ss_cold
+       with VIN = 1.8 V; listed in ``signoff/pending``.
      - Row ``undershoot`` (step bench), every corner, both VIN ends
    * - R2
      - VIN = 1.8 V, ss_cold: a pair in moderate inversion does not fit, and a
@@ -64,29 +69,35 @@ was made.
      - The drawn core has hundreds of PSP instances, and CI time grows past
        30 minutes.
      - Erodes the CI time
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
-     - CI wall time of the first run on the extracted core
+     - Measured when drawn: with Magic's 559 transistors the step bench at tt
+       took 7 min 9 s against 1 min 22 s on the schematic, so
+       ``signoff/macsel.toml`` simulates Magic's netlist with parallel fingers
+       merged (``scripts/merge_core.py``, 1 min 23 s) and every capacitor kept.
+     - CI wall time of ``.ci/run``, given in the README
    * - S1
      - Load release 10 to 1 mA: the amplifier sinks only its tail current, so
        VOUT rises far and no row checks it.
      - Blocks holding VOUT through load steps
-     - Overshoot boost: a mirror-image detector pulls up to 5 uA out of N1.
-       Project row added; the overshoot is still 0.5 to 2 V and listed pending.
+     - First an overshoot boost pulling out of N1, then the release path and
+       sink of F1. Project row added; still missed, listed in
+       ``signoff/pending``.
      - Row ``overshoot`` (step bench), every corner, both VIN ends
    * - S2
      - A dip boost with its source on VIN takes a rising VIN for a dip and
        drives VOUT up at power-up, and passes ripple into N1.
      - Blocks start-up and PSRR
-     - The detector is VSS-referenced and coupled to VSNS only; its current
-       source and the reference rise through 20 us filters. A VIN-referenced
-       boost was simulated first and reached 2.1 V at power-up.
+     - The coupled detectors are gone (F3). The DC-coupled paths compare VFB
+       with VREFS, and at power-up a reset empties the soft-start capacitor
+       until the bias is up and a 30 us filter holds the dip path's bias off
+       (doc/failures/startup_dip.md).
      - Rows ``startup_overshoot`` and ``psrr_1k``
    * - S3
      - Injection at VSNS leaves a boost coupled to VOUT in the loop, so the
        margin reads high.
      - Hides a phase-margin miss
-     - The detector is coupled to VSNS, so the injection opens every feedback
-       path. In its dead zone it also has no small-signal gain.
+     - Every transient path sits in its dead zone at rest, where its output
+       carries only leakage (2.4 nA on GATE and 49 nA in the sink at ff_hot
+       in hand-run operating points), so it has no small-signal gain.
      - Row ``phase_margin`` (loop bench)
    * - S4
      - The sense loop at 0.1 mA: the SD pole falls with M4's current and no row
@@ -100,3 +111,120 @@ was made.
      - ``measure.plateaus`` prints the absolute error of every settled plateau.
      - ``tests/test_plateaus.py`` (low, dead and high output, unequal errors in
        both orders)
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken, or reason for none
+     - Covered by
+   * - F1
+     - 10 to 1 mA release, ss_cold, 3.3 V: N1 falls at 0.11 V/us and VOUT
+       sits at 3.27 V for 2 us; at least 387 mV over on every corner.
+     - Blocks holding VOUT
+     - A release path sources into GATE from VIN and a bounded sink
+       (``circuit/release_sink.spice``) pulls VOUT down, capped at 40 times a
+       copy of the driver current. The overshoot fell to 194 to 350 mV, still
+       missed at seven of ten points; listed in ``signoff/pending`` with eleven
+       recorded forms (doc/attempts/overshoot.md).
+     - Row ``overshoot`` (step bench), every corner, both VIN ends
+   * - F2
+     - 1 to 10 mA step, ss_cold, 1.8 V: the dip path's PMOS cascode barely
+       turns on and VOUT stays at 50 mV for 4 us.
+     - Blocks undershoot
+     - The dip path compares VFB with VREFS through a PMOS comparator whose
+       source a folded follower holds one VSG above VREFS, with a dead zone of
+       1.25 times the comparator's rest current, and sinks 20 times the excess
+       from GATE. No device depends on VIN - PCAS. The ss_cold collapse is
+       gone (257 mV at 1.8 V), but 319 mV remains at ss_hot, where the path
+       runs out of headroom near 45 uA; listed in ``signoff/pending``.
+     - Row ``undershoot`` at ss_cold and ss_hot, 1.8 V
+   * - F3
+     - 20 to 0.1 mA release, any corner: the coupled detectors read VOUT's
+       return as a dip and drive each other in a relaxation oscillation that
+       does not stop.
+     - Blocks holding VOUT
+     - No path remembers VOUT. After the release VOUT settles within a few
+       microvolts at nine of ten points. At ff_cold and 3.3 V the dip path's
+       ringing on the step up grows into a limit cycle over the 20 mA plateau
+       (doc/failures/light_load_dip.md); listed in ``signoff/pending``.
+     - Rows ``range_ripple``, ``range_recovery``, ``range_undershoot`` and
+       ``range_overshoot`` (fullrange bench), every corner, both VIN ends
+   * - F4
+     - Mismatch run, 2 mA: 16 seeds from -3.8 % to +11.4 %, about 4 % sigma
+       from four terms of similar size.
+     - Blocks monitor_gain_mismatch
+     - Sense device split into two 6 um fingers as separate instances, placed
+       common-centroid; pass modelled as ten row instances, as drawn; NMOS
+       mirror at 1000 um2 a device, PMOS mirror at 640 um2. Sigma fell to
+       1.5 % at 2 mA and 0.7 % at 20 mA (doc/attempts/monitor_mismatch.md).
+     - Row ``monitor_gain_mismatch``
+   * - F5
+     - Every AC and DC bench took its operating point from a 1 ms transient.
+     - Hides a wrong operating point
+     - The coupled detectors that failed Newton at 3.3 V are gone, and
+       ``rshunt=1e12`` lets Newton solve the stacked off devices of the new
+       paths at ff_cold. The 1 ms fallback stays as a last resort; at the five
+       corners no run uses it, and at the crossed corner ss_bcs_cold four AC
+       runs still do (doc/failures/operating_point.md).
+     - No transient-fallback note in ``signoff run signoff/macsel.toml``;
+       doc/crossed_corners.md
+   * - F6
+     - Ground current at tt: 178 uA, 100 uA of it in the dip detector.
+     - Erodes ground_current
+     - The paths and the sink draw 2.3 uA at tt against the amplifier's 2.5 to
+       2.6 uA. Ground current is now 34 to 35 uA, so the stretch goal is met.
+     - Rows ``ground_current`` and ``ground_current_low``
+   * - F7
+     - Function bench at tt, 0.1 to 2 mA: VOUT dips to 1.06 V, then rises to
+       1.38 V.
+     - Erodes holding VOUT
+     - The fixed 48 uA into Cz is gone; each path feeds a fifth of its GATE
+       current into Cz, so the feed follows the error.
+     - Rows ``function_vout`` and ``function_vout_typical``; fullrange rows
+   * - R8
+     - Paths into N1 must cross at 23 MHz or more through the N1 and gate
+       poles.
+     - Blocks holding VOUT
+     - Both paths act on GATE. The loop that an active path closes still has
+       two near-integrators at light load (GATE and VOUT), which is why the
+       paths are kept gentle and the step rows stay open.
+     - Step and fullrange benches; ``range_ripple``
+   * - R9
+     - A cap that copies the driver current is wrong by the step ratio until
+       Cz has slewed.
+     - Blocks full-range steps
+     - The dip path has no copy cap; its slope is bounded by 10 kOhm in the
+       comparator's source. Only the sink is capped by the driver copy, where
+       a release makes the copy large. A form that biased the paths from the
+       gate diode's current was damped but too slow at 0.1 mA (undershoot
+       attempt 11).
+     - Fullrange rows
+   * - R10
+     - A larger pass array lowers the 0.1 mA margin on ff_hot.
+     - Blocks phase_margin or mismatch
+     - The array was not grown. The sense split keeps C_G; the phase margin
+       at 0.1 mA on ff_hot is 48.3 deg on the schematic core with the first
+       paths, and 46.3 deg with the extracted core and the final paths.
+     - Row ``phase_margin`` at 0.1 mA on ff_hot
+   * - R11
+     - A one-end-fed Metal2 VIN spine puts a sense finger 3.5 % off.
+     - Erodes monitor_gain on silicon
+     - VIN and VOUT come over the array in TopMetal1 and TopMetal2 with via
+       stacks into every row, each stack carrying the same current. The hand
+       calculation in ``layout/core.md`` gives at most 0.031 % at 20 mA and
+       0.008 % at 2 mA.
+     - Hand calculation in ``layout/core.md``
+   * - R12
+     - A pass that only turns off leaves the overshoot to drain through the
+       load and divider.
+     - Blocks overshoot and the return to regulation
+     - Release sink, see F1. VOUT is back in the regulation band 50 us after
+       every release at nine of ten points.
+     - Rows ``overshoot`` and ``range_recovery``

@@ -3,7 +3,7 @@
 import argparse
 
 from measure.raw import MeasureError, log, read_raw, run_cli, run_folder
-from measure.transient import parse_value, waveform, window_max, window_mean, window_min
+from measure.transient import add_edge_arguments, parse_value, waveform, window_max, window_mean, window_min
 
 PROG = "measure.fullrange"
 
@@ -64,16 +64,10 @@ def compute(argv=None):
     parser = argparse.ArgumentParser(
         prog=PROG, description="Figures of a full-range load step and release."
     )
-    parser.add_argument("--rise", required=True, help="start of the step to heavy load")
-    parser.add_argument("--rise-end", required=True, help="end of the step to heavy load")
-    parser.add_argument("--fall", required=True, help="start of the release to light load")
-    parser.add_argument("--fall-end", required=True, help="end of the release to light load")
+    add_edge_arguments(parser)
     parser.add_argument("--recover", required=True, help="time after each edge's start to judge VOUT from")
     parser.add_argument("--tail", required=True, help="length of the last window for the ripple")
-    parser.add_argument("--pre", default="1u", help="averaging window before each edge")
-    parser.add_argument("--node", default="vout", help="output node (default vout)")
     parser.add_argument("--raw", default="fullrange.raw", help="raw file in the run folder")
-    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     rise, rise_end, fall, fall_end, recover, tail, pre = (
         parse_value(v)

@@ -134,18 +134,23 @@ def step_figures(time, vout, rise, rise_end, fall, fall_end, pre=1e-6, vnom=1.2,
     }
 
 
-def compute(argv=None):
-    parser = argparse.ArgumentParser(prog=PROG, description="Load-step figures from a transient.")
-    parser.add_argument("bench", help="raw file stem in the run folder (step reads step.raw)")
+def add_edge_arguments(parser):
+    """The load edges, the averaging window before them and the output node."""
     parser.add_argument("--rise", required=True, help="start of the rising load edge")
     parser.add_argument("--rise-end", required=True, help="end of the rising load edge")
     parser.add_argument("--fall", required=True, help="start of the falling load edge")
     parser.add_argument("--fall-end", required=True, help="end of the falling load edge")
-    parser.add_argument("--node", default="vout", help="output node (default vout)")
     parser.add_argument("--pre", default="1u", help="averaging window before each edge")
+    parser.add_argument("--node", default="vout", help="output node (default vout)")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+
+
+def compute(argv=None):
+    parser = argparse.ArgumentParser(prog=PROG, description="Load-step figures from a transient.")
+    parser.add_argument("bench", help="raw file stem in the run folder (step reads step.raw)")
+    add_edge_arguments(parser)
     parser.add_argument("--vnom", default="1.2", help="nominal output for the settling band")
     parser.add_argument("--band-pct", default="1", help="settling band in percent of --vnom")
-    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     rise, rise_end, fall, fall_end, pre, vnom, band_pct = (
         parse_value(v)

@@ -60,19 +60,22 @@ def limit_text(spec):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table(rows, values):
-    lines = ["| Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|"]
+HEADER = ["| Row | Limit | Worst | Where | Core | Status |", "|---|---|---|---|---|---|"]
+
+
+def table(rows, values, core="schematic", header=True):
+    lines = list(HEADER) if header else []
     for spec in rows:
         low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
         found = values.get(spec["name"])
         kind = " (stretch)" if spec.get("stretch") else ""
         if not found:
-            lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} {unit} | | | not measured |")
+            lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} {unit} | | | {core} | not measured |")
             continue
         value, where = worst_two_sided(found, low, high)
         met = all((low is None or v >= low) and (high is None or v <= high) for v, _ in found)
         lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} {unit} | {value:.4g} {unit} | {where} | "
-                     f"{'met' if met else 'missed'} |")
+                     f"{core} | {'met' if met else 'missed'} |")
     return "\n".join(lines)
 
 
@@ -85,13 +88,28 @@ def replace_block(text, block):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="results_table")
-    parser.add_argument("--values", default="build/signoff/macsel/spec/values.csv")
-    parser.add_argument("--config", action="append", default=None)
+    parser.add_argument(
+        "--run",
+        action="append",
+        nargs="+",
+        metavar="ITEM",
+        help="VALUES CORE CONFIG [CONFIG ...]: one sign-off run, the core netlist it used and its configurations",
+    )
     parser.add_argument("--readme", help="rewrite the results block of this file")
     args = parser.parse_args(argv)
-    configs = args.config or ["signoff/macsel.limits.toml", "signoff/macsel.toml"]
+    runs = args.run or [
+        ["build/signoff/macsel/spec/values.csv", "extracted, fingers merged",
+         "signoff/macsel.limits.toml", "signoff/macsel.toml"],
+        ["build/signoff/core/spec/values.csv", "extracted", "signoff/core.limits.toml", "signoff/core.toml"],
+    ]
     try:
-        block = table(read_rows(configs), read_values(args.values))
+        parts = []
+        for index, run in enumerate(runs):
+            if len(run) < 3:
+                raise TableError(f"--run {' '.join(run)}: expected VALUES CORE CONFIG [CONFIG ...]")
+            values, core, *configs = run
+            parts.append(table(read_rows(configs), read_values(values), core, header=index == 0))
+        block = "\n".join(parts)
         if args.readme:
             path = Path(args.readme)
             path.write_text(replace_block(path.read_text(), block))

@@ -24,8 +24,9 @@ def test_worst_and_status_in_both_orders(tmp_path, order):
              "droop,tt a,120,mV,schematic", "droop,ss b,260,mV,schematic",
              "margin,tt a,60,deg,schematic", "margin,ff b,48,deg,schematic"]
     values = write_values(tmp_path / "values.csv", lines[::order])
-    text = results_table.table(results_table.read_rows([LIMITS]), results_table.read_values(values))
+    text = results_table.table(results_table.read_rows([LIMITS]), results_table.read_values(values), "extracted")
     rows = {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
+    assert all("| extracted |" in line for line in rows.values())
     assert "-9.5 %" in rows["gain"] and "ss b" in rows["gain"] and "| met |" in rows["gain"]
     assert "260 mV" in rows["droop"] and "| missed |" in rows["droop"]
     assert "48 deg" in rows["margin"] and "ff b" in rows["margin"] and "| met |" in rows["margin"]
@@ -58,5 +59,11 @@ def test_readme_block_is_replaced_once(tmp_path):
 
 
 def test_cli_fails_without_output(tmp_path, capsys):
-    assert results_table.main(["--values", str(tmp_path / "none.csv"), "--config", str(LIMITS)]) == 1
+    assert results_table.main(["--run", str(tmp_path / "none.csv"), "schematic", str(LIMITS)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_cli_run_without_config_fails(tmp_path, capsys):
+    values = write_values(tmp_path / "values.csv", ["gain,tt a,4.5,%,schematic"])
+    assert results_table.main(["--run", str(values), "schematic"]) == 1
+    assert "expected VALUES CORE CONFIG" in capsys.readouterr().err

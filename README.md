@@ -2,57 +2,64 @@
 
 MACSEL is a 1.2 V, 20 mA capless LDO hard macro on IHP SG13G2 with a built-in load-current monitor. It regulates VOUT from a 1.8 to 3.3 V supply with 200 pF of on-chip MIM capacitance, and it sources a copy of the load current, scaled by 1/250, out of its IMON pin, so that a power-management chip can report the current of each rail. Its main figure is a monitor gain error within 10% before trim from -40 to 125 C.
 
-The monitor uses the replica current detector of Class-G PA supply modulators (Qing Liu, *Study on Wideband Voltage Controlled Oscillator and High Efficiency Power Amplifier ICs for Wireless Communications*, Waseda University, 2012, section 4.3.3). A sense PMOS of one unit finger shares the gate of the 250-finger pass array, and a five-transistor OTA forces the sense drain to the pass drain, so channel-length modulation and triode operation near dropout drop out of the ratio. Unlike the class-AB sensing of that section, the OTA drives a series PMOS (M4) through an NMOS follower, because at VIN = 1.8 V the OTA's output cannot fall as low as M4's gate must go, and a cascoded NMOS mirror and a PMOS cascode mirror fold the sense current out of IMON.
+The monitor uses the replica current detector of Class-G PA supply modulators (Qing Liu, *Study on Wideband Voltage Controlled Oscillator and High Efficiency Power Amplifier ICs for Wireless Communications*, Waseda University, 2012, section 4.3.3). A sense PMOS of two unit fingers, placed common-centroid, shares the gate of the 500-finger pass array, and a five-transistor OTA forces the sense drain to the pass drain, so channel-length modulation and triode operation near dropout drop out of the ratio. Unlike the class-AB sensing of that section, the OTA drives a series PMOS (M4) through an NMOS follower, because at VIN = 1.8 V the OTA's output cannot fall as low as M4's gate must go, and a cascoded NMOS mirror and a PMOS cascode mirror fold the sense current out of IMON.
 
 ```
-VREF -[10k]-+--[soft start]--+                     VIN -----+-------------+-------------+
-            |                |                              |             |             |
-            |    [EA folded cascode]--N1--[driver]--GATE--[diode 1:100] [pass 250] [sense 1]
-            |          ^ VFB   |   Rz-Cz                                  |             | SD
-            |          |       +--[dip and overshoot boosts]<-- VSNS      VOUT--+      [M4]<-[follower]<-[OTA: VOUT, SD]
-            |      [divider]<----------------------------------- VSNS     |     |       | ISNS
+VREF -[10k]-+--[soft start]--+ VREFS                VIN -----+-------------+-------------+
+            |                |                               |             |             |
+            |    [EA folded cascode]--N1--[driver]--GATE--[diode 1:100] [pass 500] [sense 2]
+            |          ^ VFB      Rz-Cz (NZ)        ^   |                  |             | SD
+            |          |   [dip and release paths]--+   |                  VOUT--+      [M4]<-[follower]<-[OTA: VOUT, SD]
+            |      [divider]<---------------------- VSNS [release sink]--VOUT  |       | ISNS
             |                                                   [200 pF] load  [NMOS cascode mirror]->[PMOS cascode mirror]-> IMON
 [bias: beta multiplier, start-up, cascode biases] feeds every block
 ```
 
-The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. A VSS-referenced detector coupled to VSNS adds up to 48 uA into Cz when VOUT dips by more than its dead zone (the dip boost), and a mirror-image detector pulls up to 5 uA out of N1 when VOUT rises. Both have no small-signal gain in their dead zones.
+The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths compare VFB with the soft-started reference VREFS through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz. A release sink pulls VOUT down after a load release, capped at 40 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
 
 ## Results
 
-The table lists every row of `signoff/macsel.limits.toml` and the project's own rows in `signoff/macsel.toml`, with the worst value over every corner, supply end and load, and over the 16-sample mismatch run where the row has one. All figures come from `signoff run signoff/macsel.toml` on the schematic (kind models: no block is drawn yet), with the circuit and benches of the commit that carries this table. Rows that are missed are listed with their reasons in `signoff/pending`.
+The table lists every row of `signoff/macsel.limits.toml` and the project's own rows in `signoff/macsel.toml`, with the worst value over every corner, supply end and load, and over the 16-sample mismatch run where the row has one, and the one row of `signoff/core.limits.toml`. The figures come from `signoff run signoff/macsel.toml` and `signoff run signoff/core.toml` with the circuit and benches of the commit that carries this table. In every run of `signoff/macsel.toml` the core is Magic's extraction of the drawn core with parallel fingers merged and every capacitor kept, and the other blocks are schematics with estimated wire loads. signoff prints these rows as "on the schematic" because most blocks are not drawn. `core_ratio` is judged on Magic's extraction as it is. Rows that are missed are listed with their reasons in `signoff/pending`.
 
 <!-- results: generated by scripts/results_table.py; do not edit by hand -->
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| vout_regulation | 1.164 to 1.236 V | 1.209 V | ff_hot vdd=3.3 | met |
-| loop_gain_dc | at least 50 dB | 84.48 dB | ss_hot iload=20m vdd=1.8 | met |
-| phase_margin | at least 45 deg | 48.68 deg | ff_hot iload=100u vdd=1.8 | met |
-| undershoot | at most 250 mV | 1141 mV | ss_cold vdd=1.8 | missed |
-| psrr_1k | at least 40 dB | 43.29 dB | ss_hot iload=20m vdd=1.8 | met |
-| monitor_gain | -10 to 10 % | 1.789 % | ff_hot vdd=3.3 | met |
-| monitor_gain_mismatch | -10 to 10 % | 11.4 % | tt vdd=3.3 sample 10 | missed |
-| ground_current | at most 200 uA | 177.8 uA | tt vdd=3.3 | met |
-| psrr_100k (stretch) | at least 20 dB | 8.121 dB | ss_hot iload=20m vdd=1.8 | missed |
-| ground_current_low (stretch) | at most 100 uA | 177.8 uA | tt vdd=3.3 | missed |
-| function_vout_typical | at most 3 % | 0.04306 % | tt | met |
-| function_monitor_typical | -10 to 10 % | -1.218 % | tt | met |
-| function_vout | at most 3 % | 0.7647 % | ff_hot | met |
-| function_monitor | -10 to 10 % | 1.789 % | ff_hot | met |
-| sense_phase_margin | at least 45 deg | 86.13 deg | ff_hot iload=2m vdd=3.3 | met |
-| startup_overshoot | at most 1.3 V | 1.215 V | ff_cold temp=125 vdd=3.3 | met |
-| startup_settled | 1.164 to 1.236 V | 1.209 V | ff_cold temp=125 vdd=3.3 | met |
-| model_undershoot | -20 to 20 % | | | not measured |
-| overshoot | at most 250 mV | 2066 mV | ss_cold vdd=3.3 | missed |
-| sense_phase_margin_light | at least 45 deg | 80.82 deg | ff_hot iload=100u vdd=3.3 | met |
+| Row | Limit | Worst | Where | Core | Status |
+|---|---|---|---|---|---|
+| vout_regulation | 1.164 to 1.236 V | 1.201 V | ff_hot vdd=3.3 | extracted, fingers merged | met |
+| loop_gain_dc | at least 50 dB | 84.74 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
+| phase_margin | at least 45 deg | 46.3 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
+| undershoot | at most 250 mV | 318.6 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
+| psrr_1k | at least 40 dB | 43.65 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
+| monitor_gain | -10 to 10 % | 1.473 % | ff_hot vdd=3.3 | extracted, fingers merged | met |
+| monitor_gain_mismatch | -10 to 10 % | 7.13 % | tt vdd=3.3 sample 4 | extracted, fingers merged | met |
+| ground_current | at most 200 uA | 35.44 uA | tt vdd=3.3 | extracted, fingers merged | met |
+| psrr_100k (stretch) | at least 20 dB | 8.345 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | missed |
+| ground_current_low (stretch) | at most 100 uA | 35.44 uA | tt vdd=3.3 | extracted, fingers merged | met |
+| function_vout_typical | at most 3 % | 0.04235 % | tt | extracted, fingers merged | met |
+| function_monitor_typical | -10 to 10 % | 1.046 % | tt | extracted, fingers merged | met |
+| function_vout | at most 3 % | 0.1006 % | ff_hot | extracted, fingers merged | met |
+| function_monitor | -10 to 10 % | 1.473 % | ff_hot | extracted, fingers merged | met |
+| sense_phase_margin | at least 45 deg | 85.51 deg | ff_cold iload=2m vdd=3.3 | extracted, fingers merged | met |
+| startup_overshoot | at most 1.3 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
+| startup_settled | 1.164 to 1.236 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
+| model_undershoot | -20 to 20 % | | | extracted, fingers merged | not measured |
+| overshoot | at most 250 mV | 350.4 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
+| sense_phase_margin_light | at least 45 deg | 80.55 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
+| range_undershoot | at most 250 mV | 1154 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
+| range_overshoot | at most 250 mV | 1766 mV | ff_cold vdd=3.3 | extracted, fingers merged | missed |
+| range_recovery | 1.164 to 1.236 V | 0.09923 V | ff_cold vdd=3.3 | extracted, fingers merged | missed |
+| range_ripple | at most 10 mV | 0.002598 mV | ss_cold vdd=3.3 | extracted, fingers merged | met |
+| core_ratio | -10 to 10 % | -0.04245 % | ff_cold iload=2m vdd=3.3 | extracted | met |
 <!-- end of results -->
 
 ![Function bench at tt](doc/plots/function_tt.png)
 
 ![Main loop gain at tt](doc/plots/loop_tt.png)
 
-Both plots are made by `make plots` (`scripts/plots.py`) from the same run, on the schematic. The first shows the function bench at tt: every plateau settles, but the load steps still overshoot, which is why the overshoot row is open.
+![Drawn core](doc/plots/core.png)
 
-Undershoot, light-load phase margin and PSRR at 1 kHz are the rows most at risk. Undershoot is met on every corner but ss_cold at VIN = 1.8 V, where the dip boost barely turns on. The phase margin at 0.1 mA is lowest at ff_hot, and PSRR at 1 kHz is lowest at VIN = 1.8 V on the slow corners, where the pass array nears the triode region.
+The first two plots are made by `make plots` (`scripts/plots.py`) from the same run of `signoff/macsel.toml`, with the core extracted. The first shows the function bench at tt. Every plateau settles, and the steps to and from 20 mA show the undershoot and overshoot that keep the transient rows open. The third plot is made by `make core-plot` from the drawn core.
+
+The transient rows are the open part of the design. The dip and release paths must stay gentler than the gate diode's transconductance to stay damped at 0.1 mA, and at ss_hot the dip path runs out of headroom, so the 1 to 10 mA step misses at ss_hot and at ss_cold with VIN = 1.8 V, and the 0.1 to 20 mA step misses everywhere. At ff_cold with VIN = 3.3 V the step to 20 mA ends in a limit cycle over the whole plateau. The attempts are recorded in `doc/attempts/`. The phase margin at 0.1 mA on ff_hot is the tightest stability row, and PSRR at 1 kHz is lowest at VIN = 1.8 V on ss_hot, where the pass array nears the triode region.
 
 ## Ports
 
@@ -61,28 +68,35 @@ Undershoot, light-load phase margin and PSRR at 1 kHz are the rows most at risk.
 | VIN | supply | 1.8 to 3.3 V | Input supply for every block |
 | VSS | ground | 0 V | Ground |
 | VOUT | output | 1.2 V, 0.1 to 20 mA | Regulated output with 200 pF on chip |
-| VSNS | input | VOUT | Kelvin sense, tied to VOUT at the load; top of the divider and input of the boost detectors |
+| VSNS | input | VOUT | Kelvin sense, tied to VOUT at the load; top of the divider |
 | VREF | input | 0.6 V through 10 kOhm | Reference |
 | IMON | output | held at 0 to 0.6 V | Monitor current sourced out, I_LOAD / 250 (4 uA per mA) |
 
 ## Use
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Python 3.11 with pip, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off; today the run ends in SIGNOFF OPEN with the open items of `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, netgen and KLayout, Python 3.11 with pip, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today `signoff/core.toml` ends in SIGNOFF PASS and `signoff/macsel.toml` in SIGNOFF OPEN, with the open items of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the function bench at the typical corner: power-up, then 0.1, 2, 20, 2 and 0.1 mA plateaus, printing the VOUT and monitor errors |
-| `make check` | Runs the test command `python3 -m pytest -q tests`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | Draws the core with `layout/core.py` into `build/gds/core.gds` |
+| `make extracted` | Extracts the drawn core with `signoff extract` and merges its parallel fingers into `build/extracted/core_merged.spice` (`scripts/merge_core.py`) |
+| `make check` | Runs the test command `python3 -m pytest -q tests`, builds the layout and its merged extraction, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Both targets install the Python packages of `requirements.txt` first. `make gmid` builds the gm/ID tables used for sizing (see `doc/gmid.md`), and `python3 scripts/results_table.py --readme README.md` rewrites the results table above from the last run.
+Every target installs the Python packages of `requirements.txt` first. `make gmid` builds the gm/ID tables used for sizing (see `doc/gmid.md`), and `python3 scripts/results_table.py --readme README.md` rewrites the results table above from the last runs of both configurations. CI runs `.ci/run`, which does what `make check` does. A whole run took about 22 minutes of wall time on 8 cores, 18 of them in `signoff run signoff/macsel.toml`, whose longest single run is the fullrange bench at ff_cold and VIN = 3.3 V, where the limit cycle keeps the time step short.
+
+The crossed corners (slow transistors with fast passives and the reverse, fast and hot at VIN = 1.8 V, slow and cold at VIN = 3.3 V, and the skewed process corners) are run by hand outside CI from `corners/`; `doc/crossed_corners.md` gives the commands and results.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuit/` | One SPICE subcircuit per block; `macsel.spice` only wires them |
+| `layout/` | The gdstk script of the core and its bus-drop calculation (`core.md`) |
 | `benches/` | ngspice decks, one per figure group |
 | `measure/` | Raw-file reader and the extractors the benches' post scripts run |
-| `signoff/` | The locked limits, the configuration and the list of open items |
-| `doc/` | Design review, design-failure notes, attempts on missed limits, gm/ID tables |
-| `tests/` | pytest cases; inputs written here are in `tests/cases/` |
+| `signoff/` | The locked limits, the configurations and the list of open items |
+| `corners/` | Configurations of the crossed corners, kept out of CI |
+| `doc/` | Design review, design-failure notes, attempts on missed limits, gm/ID tables, crossed corners |
+| `scripts/` | gm/ID tables, results table, plots, and the merge of the extracted core |
+| `tests/` | pytest cases; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
