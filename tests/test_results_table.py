@@ -67,3 +67,26 @@ def test_cli_run_without_config_fails(tmp_path, capsys):
     values = write_values(tmp_path / "values.csv", ["gain,tt a,4.5,%,schematic"])
     assert results_table.main(["--run", str(values), "schematic"]) == 1
     assert "expected VALUES CORE CONFIG" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_datasheet_typical_and_source(tmp_path, order):
+    lines = ["gain,tt vdd=1.8,4.5,%,schematic", "gain,tt vdd=3.3,-2.5,%,schematic",
+             "gain,ss vdd=1.8,-9.5,%,schematic", "model,tt,12,%,schematic", "model,ff,-3,%,schematic"]
+    values = write_values(tmp_path / "values.csv", lines[::order])
+    text = results_table.sheet_table(results_table.read_rows([LIMITS]), results_table.read_values(values),
+                                     "extracted")
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in text.splitlines()[2:]}
+    assert rows["gain"][1] == "-2.5 to 4.5 %"
+    assert rows["gain"][2:4] == ["-9.5 %", "ss vdd=1.8"]
+    assert rows["gain"][4] == "transistors, core extracted"
+    assert rows["model"][1] == "12 %" and rows["model"][2] == "12 %"
+    assert rows["model"][4].startswith("model against transistors")
+    assert rows["droop"][-1] == "not measured"
+
+
+def test_datasheet_block_needs_its_own_markers(tmp_path):
+    text = f"{results_table.BEGIN}\nold\n{results_table.END}\n"
+    with pytest.raises(results_table.TableError):
+        results_table.replace_block(text, "new", results_table.SHEET_BEGIN, results_table.SHEET_END)

@@ -1,0 +1,87 @@
+# MACSEL datasheet
+
+MACSEL is a 1.2 V, 20 mA capless LDO hard macro on IHP SG13G2 with a built-in load-current monitor. It regulates VOUT from a 1.8 to 3.3 V supply with 200 pF of on-chip MIM capacitance and needs no external capacitor. It sources a copy of the load current, scaled by 1/250, out of its IMON pin, so that a power-management chip can report the current of each rail. The monitor gain error is within 10% before trim from -40 to 125 C.
+
+```
+VREF -[10k]-+--[soft start]--+ VREFS                VIN -----+-------------+-------------+
+            |                |                               |             |             |
+            |    [EA folded cascode]--N1--[driver]--GATE--[diode 1:100] [pass 500] [sense 2]
+            |          ^ VFB      Rz-Cz (NZ)        ^   |                  |             | SD
+            |          |   [dip and release paths]--+   |                  VOUT--+      [M4]<-[follower]<-[OTA: VOUT, SD]
+            |      [divider]<---------------------- VSNS [release sink]--VOUT  |       | ISNS
+            |                                                   [200 pF] load  [NMOS cascode mirror]->[PMOS cascode mirror]-> IMON
+[bias: beta multiplier, start-up, cascode biases] feeds every block
+```
+
+## Pins
+
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| VIN | supply | 1.8 to 3.3 V | Input supply for every block |
+| VSS | ground | 0 V | Ground |
+| VOUT | output | 1.2 V, 0.1 to 20 mA | Regulated output with 200 pF on chip |
+| VSNS | input | VOUT | Kelvin sense, tied to VOUT at the load; top of the divider |
+| VREF | input | 0.6 V through 10 kOhm | Reference |
+| IMON | output | held at 0 to 0.6 V | Monitor current sourced out, I_LOAD / 250 (4 uA per mA) |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VIN | 1.8 to 3.3 V |
+| Junction temperature | -40 to 125 C |
+| Load current | 0.1 to 20 mA |
+| Load capacitance beside the on-chip 200 pF | 50 pF, as in every testbench |
+| Reference | 0.6 V through 10 kOhm |
+| IMON pin voltage | 0 to 0.6 V |
+| Supply ramp at power-up | from 0 V in 10 us, as in the start-up testbench |
+
+You tie VSNS to VOUT at the load. The monitor reads the current that leaves VOUT, so you hold IMON at a voltage within its range (a transimpedance input or a resistor to ground of at most 7.5 kOhm at 20 mA) and read I_LOAD as 250 times the IMON current.
+
+## Operation
+
+The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver, which is loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load and the gate pole moves with it. A resistive divider in rppd feeds half of VOUT back as VFB. The reference is soft-started through 1 MOhm and 20 pF, and a reset empties that capacitor until the bias is up, so VOUT rises over about 20 us at power-up.
+
+Two transient paths compare VFB with the soft-started reference through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz so that the amplifier catches up. A release sink pulls VOUT down after a load release, capped at 40 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they add no small-signal gain and little ground current.
+
+The monitor is the replica current detector of Class-G PA supply modulators (Qing Liu, *Study on Wideband Voltage Controlled Oscillator and High Efficiency Power Amplifier ICs for Wireless Communications*, Waseda University, 2012, section 4.3.3). A sense PMOS of two unit fingers shares the gate of the 500-finger pass array, and a five-transistor OTA forces the sense drain (SD) to VOUT through a series PMOS (M4), so channel-length modulation and triode operation near dropout drop out of the ratio. The sense current then folds through an NMOS mirror with a cascoded output and a PMOS cascode mirror to IMON.
+
+## Changes from the original class-AB sensing
+
+The sensing circuit of section 4.3.3 copies the current of a class-AB amplifier's output devices with a 3 mm to 18 um PMOS pair at 0.3 um, an operational amplifier that sets the copy's drain to the output's, and a series device that feeds the copy into a resistor. MACSEL keeps the principle and changes the parts listed below.
+
+| Part | Section 4.3.3 | MACSEL | Reason |
+|---|---|---|---|
+| Sensed devices | PMOS and NMOS of a push-pull output, each with its copy, and an adder | PMOS pass only | An LDO only sources current, so the NMOS copy and the adder have nothing to sense |
+| Sense device and ratio | One 18 um copy of a 3 mm device at 0.3 um (1:167) | Two 6 um x 0.5 um fingers of the 500-finger pass array, separate instances placed common-centroid (1:250) | sg13_hv PMOS at 0.5 um hold the 3.3 V supply. Unit fingers shared with the pass make the ratio a finger count, and two separate instances average the threshold and length draws (see `doc/attempts/monitor_mismatch.md`) |
+| Drain equalizer | A general operational amplifier | A five-transistor OTA with NMOS inputs at 1.2 V and about 1 uA of tail | VOUT and SD sit at 1.2 V, so an NMOS pair fits from 1.8 V, and a single stage is stable with the sense loop's one capacitor |
+| Level shift | None | An NMOS source follower from the OTA output to M4's gate | The OTA output cannot fall below about 0.7 V, while M4's gate must sit 0.25 to 0.5 V below 1.2 V across corners |
+| Series device M4 | In the common well | Its own n-well, tied to SD | Removing M4's body effect leaves it about 0.2 V of headroom at VIN = 1.8 V on the slow corner |
+| Output | A resistor that turns the copy into a voltage | A cascoded NMOS mirror (plain diode on the sense side) and a PMOS cascode mirror that source the current out of IMON | The specification asks for a current into a pin held at 0 to 0.6 V. The plain diode leaves M4 its headroom, and the cascodes keep the IMON voltage out of the ratio |
+
+## Results
+
+Every figure below comes from one full run of each configuration with the circuit and benches of the commit that carries this file: `signoff run signoff/macsel.toml` and `signoff run signoff/core.toml`. In the first, the core is Magic's extraction of the drawn core with its parallel fingers merged and every capacitor kept, and the other blocks are schematics with estimated wire loads. The second judges the drawn core alone on Magic's extraction as it is. The worst is taken over the five corners of the table below, both supply ends and every load of a row, and over the 16 samples of the mismatch run where the row has one. "At tt" gives the range at the typical corner over the same conditions.
+
+| Corner | Process | Passives | VIN | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 2.5 V | 27 C |
+| ss_hot | ss | wcs | 1.8 V | 125 C |
+| ss_cold | ss | wcs | 1.8 V | -40 C |
+| ff_cold | ff | bcs | 3.3 V | -40 C |
+| ff_hot | ff | bcs | 3.3 V | 125 C |
+
+Rows with "at" conditions are run at both VIN ends at every corner, whatever the corner's own VIN.
+
+<!-- datasheet results: generated by scripts/results_table.py; do not edit by hand -->
+<!-- end of datasheet results -->
+
+## Model agreement
+
+## Plots
+
+## Records on the model
+
+## What was not run
+
+## Rows that stay unmet
