@@ -13,6 +13,7 @@ bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.05))
 
 .control
 tran 20n 300u
+write startup.raw v(vout) v(vin)
 meas tran vout_peak_v max v(vout) from=0 to=300u
 meas tran vout_final_v avg v(vout) from=280u to=300u
 .endc

@@ -53,7 +53,7 @@ The table lists every row of `signoff/macsel.limits.toml` and the project's own 
 
 ![Function bench at tt](doc/plots/function_tt.png)
 
-![Main loop gain at tt](doc/plots/loop_tt.png)
+![Main and sense loop gain at tt](doc/plots/loop_gain.png)
 
 ![Drawn core](doc/plots/core.png)
 
