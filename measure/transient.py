@@ -112,6 +112,14 @@ def settling_time(time, values, start, end, final, band):
     return float(crossing - start)
 
 
+def undershoot_mv(time, vout, rise, end, pre=1e-6):
+    """Mean VOUT over PRE before the rising edge less its lowest value from RISE to END, in mV."""
+    if not end > rise:
+        raise MeasureError(f"undershoot: window {rise:g} to {end:g} s is empty")
+    before = window_mean(time, vout, rise - pre, rise, "before the rising edge")
+    return 1e3 * (before - window_min(time, vout, rise, end, "after the rising edge"))
+
+
 def step_figures(time, vout, rise, rise_end, fall, fall_end, pre=1e-6, vnom=1.2, band_pct=1.0):
     """undershoot_mv, overshoot_mv and settle_us of a load step up and back down."""
     if not (rise < rise_end <= fall < fall_end):
@@ -121,14 +129,12 @@ def step_figures(time, vout, rise, rise_end, fall, fall_end, pre=1e-6, vnom=1.2,
         )
     if fall_end > time[-1]:
         raise MeasureError(f"the record ends at {time[-1]:g} s, before the falling edge ends")
-    before_rise = window_mean(time, vout, rise - pre, rise, "before the rising edge")
     before_fall = window_mean(time, vout, fall - pre, fall, "before the falling edge")
-    low = window_min(time, vout, rise, fall, "rising edge to falling edge")
     high = window_max(time, vout, fall, time[-1], "falling edge to the end")
     band = vnom * band_pct / 100.0
     settle = settling_time(time, vout, rise_end, fall, before_fall, band)
     return {
-        "undershoot_mv": 1e3 * (before_rise - low),
+        "undershoot_mv": undershoot_mv(time, vout, rise, fall, pre),
         "overshoot_mv": 1e3 * (high - before_fall),
         "settle_us": 1e6 * settle,
     }

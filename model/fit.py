@@ -1,0 +1,723 @@
+# MACSEL model parameters from block benches
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure import raw
+from measure.raw import MeasureError, read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "model" / "benches"
+SOURCE = ROOT / "model" / "macsel.va"
+KIT_SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
+MODEL_NAME = "macsel_fit"
+STEP_LIGHT, STEP_HEAVY = 1e-3, 10e-3
+VOUT = 1.2
+# Newton first; the same fallback as the project's own benches if it fails
+OPTRAN = "optran 1 1 1 50n 1m 0"
+LOG_ERROR = re.compile(r"^\s*error\b|simulation interrupted|no simulations run|timestep too small", re.I | re.M)
+
+
+class FitError(MeasureError):
+    """A bench failed or its response cannot be fitted."""
+
+
+def log(text):
+    raw.log("model.fit", text)
+
+
+# ---- running decks
+
+
+def kit_osdi_lines():
+    """The osdi lines of the kit's .spiceinit with PDK set to ihp-sg13g2."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise FitError("PDK_ROOT is not set")
+    path = Path(pdk_root) / KIT_SPICEINIT
+    if not path.is_file():
+        raise FitError(f"{path} does not exist")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.strip().lower().startswith("osdi"):
+            lines.append(line.replace("$PDK_ROOT", pdk_root).replace("$PDK", "ihp-sg13g2"))
+    if not lines:
+        raise FitError(f"{path} holds no osdi line")
+    return lines
+
+
+def write_spiceinit(workdir, extra_osdi=()):
+    lines = kit_osdi_lines() + [f"osdi '{Path(path).resolve()}'" for path in extra_osdi]
+    lines += ["set num_threads=1", OPTRAN]
+    (Path(workdir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def prepare(workdir, header, netlist):
+    """Copy the corner header and the cells into WORKDIR beside a kit .spiceinit."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for source, name in ((header, "header.sp"), (netlist, "cells.sp")):
+        if not Path(source).is_file():
+            raise FitError(f"{source} does not exist")
+        shutil.copyfile(source, workdir / name)
+    write_spiceinit(workdir)
+
+
+def check_log(text, what):
+    """Raise on the first error line of an ngspice log."""
+    match = LOG_ERROR.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1 : text.find("\n", match.end())]
+        raise FitError(f"{what}: ngspice reports '{line.strip()}'")
+
+
+def run_deck(name, workdir, source=BENCHES):
+    """Run one deck of SOURCE in WORKDIR with ngspice and check its log."""
+    workdir = Path(workdir)
+    deck = Path(source) / name
+    if not deck.is_file():
+        raise FitError(f"deck {deck} does not exist")
+    shutil.copyfile(deck, workdir / name)
+    for raw in workdir.glob(f"{Path(name).stem}*.raw"):
+        raw.unlink()
+    if name.startswith("error_amp."):
+        for raw in workdir.glob("error_amp_*.raw"):
+            raw.unlink()
+    if shutil.which("ngspice") is None:
+        raise FitError("ngspice is not on PATH")
+    log(f"running {name}")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", name], cwd=workdir, env=env, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    (workdir / (Path(name).stem + ".log")).write_text(text)
+    if run.returncode != 0:
+        raise FitError(f"{name}: ngspice exited with {run.returncode}")
+    check_log(text, name)
+    return text
+
+
+def plots(workdir, name):
+    return read_raw(Path(workdir) / name).plots
+
+
+def finite(*arrays):
+    for array in arrays:
+        if not np.all(np.isfinite(array)):
+            raise FitError("a response holds a non-finite value")
+
+
+# ---- device forms shared with model/macsel.va
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def ekv(u, vt):
+    return softplus(u / (2 * vt)) ** 2
+
+
+def pmos_current(vsg, vsd, scale, vth, slope, theta, lam, vt):
+    vp = (vsg - vth) / slope
+    return scale * (ekv(vp, vt) - ekv(vp - vsd, vt)) * (1 + lam * vt * softplus(vsd / vt)) / (1 + theta * vt * softplus(vp / vt))
+
+
+def driver_current(vn1, vgate, scale, vth, slope, lam, resistance, vt):
+    """Degenerated NMOS current, its source node solved by bisection."""
+    vn1, vgate = np.broadcast_arrays(np.asarray(vn1, float), np.asarray(vgate, float))
+    low = np.zeros_like(vn1)
+    high = np.maximum(np.minimum(vn1, vgate), 0.0) + 1e-9
+    vp = (vn1 - vth) / slope
+
+    def current(vs):
+        return scale * (ekv(vp - vs, vt) - ekv(vp - vgate, vt)) * (1 + lam * vt * softplus((vgate - vs) / vt))
+
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        above = middle / resistance > current(middle)
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return current(0.5 * (low + high))
+
+
+def bounded(x, slope, zone, knee, limit, sharpness):
+    past = np.maximum(np.asarray(x, float) - zone, 0.0)
+    linear = slope * np.where(past < knee, past**2 / (2 * knee), past - knee / 2)
+    return linear / (1 + (linear / limit) ** sharpness) ** (1 / sharpness)
+
+
+def lagged(time, target, tau):
+    """First-order lag of TARGET sampled at TIME, starting from its first value."""
+    out = np.empty_like(target)
+    out[0] = target[0]
+    for k in range(1, len(time)):
+        decay = np.exp(-(time[k] - time[k - 1]) / tau)
+        drive = 0.5 * (target[k] + target[k - 1])
+        out[k] = drive + (out[k - 1] - drive) * decay
+    return out
+
+
+# ---- fits
+
+
+def _solve(residual, start, what, bounds=(-np.inf, np.inf)):
+    result = least_squares(residual, start, bounds=bounds, x_scale="jac", max_nfev=4000)
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise FitError(f"{what}: the fit did not converge ({result.message})")
+    return result.x, result
+
+
+def fit_pmos(vsg, vsd, current, vt, what="pmos"):
+    """Scale, threshold, slope factor, mobility and length terms of an EKV PMOS."""
+    vsg, vsd, current = (np.asarray(a, float) for a in (vsg, vsd, current))
+    finite(vsg, vsd, current)
+    if len(current) < 8:
+        raise FitError(f"{what}: {len(current)} points are too few")
+    if np.any(current <= 0):
+        raise FitError(f"{what}: a current is not positive")
+
+    def residual(p):
+        model = pmos_current(vsg, vsd, np.exp(p[0]), p[1], p[2], np.exp(p[3]), np.exp(p[4]), vt)
+        return np.log(model / current)
+
+    start = [np.log(np.max(current)), 0.5, 1.3, np.log(0.1), np.log(0.02)]
+    bounds = ([-40, -0.5, 1.0, np.log(1e-4), np.log(1e-5)], [5, 1.5, 3.0, np.log(20), np.log(2)])
+    p, result = _solve(residual, start, what, bounds)
+    error = np.max(np.abs(result.fun))
+    log(f"{what}: {len(current)} points, worst current error {100 * (np.exp(error) - 1):.1f} %")
+    return {"is": float(np.exp(p[0])), "vth": float(p[1]), "n": float(p[2]),
+            "theta": float(np.exp(p[3])), "lambda": float(np.exp(p[4]))}
+
+
+def fit_diode(vsg, current, vt):
+    """A PMOS diode: EKV scale, threshold and slope factor."""
+    vsg, current = np.asarray(vsg, float), np.asarray(current, float)
+    finite(vsg, current)
+    if len(current) < 8:
+        raise FitError(f"diode: {len(current)} points are too few")
+    if np.any(current <= 0):
+        raise FitError("diode: a current is not positive")
+
+    def residual(p):
+        model = pmos_current(vsg, vsg, np.exp(p[0]), p[1], p[2], 0.0, 0.0, vt)
+        return np.log(model / current)
+
+    p, result = _solve(residual, [np.log(np.max(current)), 0.5, 1.3], "diode",
+                       ([-40, -0.5, 1.0], [5, 1.5, 3.0]))
+    log(f"diode: {len(current)} points, worst current error {100 * (np.exp(np.max(np.abs(result.fun))) - 1):.1f} %")
+    return {"is": float(np.exp(p[0])), "vth": float(p[1]), "n": float(p[2])}
+
+
+def fit_driver(vn1, vgate, current, vt):
+    """Degenerated NMOS driver: scale, threshold, slope factor, length term and resistance."""
+    vn1, vgate, current = (np.asarray(a, float) for a in (vn1, vgate, current))
+    finite(vn1, vgate, current)
+    if len(current) < 8:
+        raise FitError(f"driver: {len(current)} points are too few")
+    top = np.max(current)
+    if top <= 0:
+        raise FitError("driver: no current")
+
+    def residual(p):
+        model = driver_current(vn1, vgate, np.exp(p[0]), p[1], p[2], np.exp(p[3]), np.exp(p[4]), vt)
+        return (model - current) / (np.abs(current) + 0.02 * top)
+
+    start = [np.log(top), 0.5, 1.3, np.log(0.02), np.log(1e3)]
+    bounds = ([np.log(top) - 15, -0.5, 1.0, np.log(1e-5), np.log(1.0)],
+              [np.log(top) + 10, 1.5, 3.0, np.log(2), np.log(1e6)])
+    p, result = _solve(residual, start, "driver", bounds)
+    log(f"driver: {len(current)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of current plus 2 % of peak")
+    return {"is": float(np.exp(p[0])), "vth": float(p[1]), "n": float(p[2]),
+            "lambda": float(np.exp(p[3])), "r": float(np.exp(p[4]))}
+
+
+def fit_bounded(x, current, what):
+    """Slope, dead zone, knee, limit and sharpness of a bounded current of X."""
+    x, current = np.asarray(x, float), np.asarray(current, float)
+    finite(x, current)
+    if len(x) < 10:
+        raise FitError(f"{what}: {len(x)} points are too few")
+    top = np.max(current)
+    if top <= 0:
+        raise FitError(f"{what}: no current")
+    span = np.max(x) - np.min(x)
+
+    def residual(p):
+        return (bounded(x, np.exp(p[0]), p[1], np.exp(p[2]), np.exp(p[3]), np.exp(p[4])) - current) / top
+
+    start = [np.log(2 * top / span), np.min(x) + 0.1 * span, np.log(0.1 * span), np.log(1.2 * top), np.log(2)]
+    bounds = ([-30, np.min(x) - span, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0)],
+              [10, np.max(x), np.log(span), np.log(100 * top), np.log(20)])
+    p, result = _solve(residual, start, what, bounds)
+    log(f"{what}: {len(x)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak")
+    return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
+            "max": float(np.exp(p[3])), "sharpness": float(np.exp(p[4]))}
+
+
+def fit_dip(records, reference_gate):
+    """Dip path: bounded current of the error, its GATE term and its lag.
+
+    RECORDS holds (time, dip error, gate voltage, current) of ramps, each in time order.
+    """
+    if not records:
+        raise FitError("dip path: no ramp")
+    for time, error, gate, current in records:
+        finite(time, error, gate, current)
+        if len(time) < 10:
+            raise FitError("dip path: a ramp has too few points")
+    top = max(np.max(r[3]) for r in records)
+    if top <= 0:
+        raise FitError("dip path: no current")
+    span = max(np.max(r[1]) for r in records)
+
+    def residual(p):
+        slope, zone, knee, limit, sharpness, lam, tau = p[0], p[1], p[2], p[3], p[4], p[5], p[6]
+        parts = []
+        for time, error, gate, current in records:
+            target = bounded(error, np.exp(slope), zone, np.exp(knee), np.exp(limit), np.exp(sharpness))
+            target = target * np.exp(lam * (gate - reference_gate))
+            parts.append((lagged(time, target, np.exp(tau)) - current) / top)
+        return np.concatenate(parts)
+
+    start = [np.log(2 * top / span), 0.1 * span, np.log(0.1 * span), np.log(1.2 * top), np.log(2), 0.0, np.log(10e-9)]
+    bounds = ([-30, -span, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0), -5, np.log(1e-11)],
+              [10, span, np.log(span), np.log(100 * top), np.log(20), 5, np.log(1e-6)])
+    p, result = _solve(residual, start, "dip path", bounds)
+    log(f"dip path: {len(result.fun)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak, "
+        f"lag {1e9 * np.exp(p[6]):.1f} ns")
+    return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
+            "max": float(np.exp(p[3])), "sharpness": float(np.exp(p[4])), "lambda": float(p[5]),
+            "tau": float(np.exp(p[6]))}
+
+
+def fit_compensation(frequency, n1, nz, c_z):
+    """gm, its lag, output resistance, Rz and N1 capacitance from the responses of N1 and NZ to VFB."""
+    frequency, n1, nz = (np.asarray(a) for a in (frequency, n1, nz))
+    finite(frequency, n1, nz)
+    if len(frequency) < 10:
+        raise FitError(f"compensation: {len(frequency)} points are too few")
+    if not c_z > 0:
+        raise FitError("compensation: Cz must be positive")
+    s = 2j * np.pi * frequency
+
+    def responses(p):
+        gm, r_out, r_z, c_n1, tau = np.exp(p)
+        branch = r_z + 1 / (s * c_z)
+        impedance = 1 / (1 / r_out + s * c_n1 + 1 / branch)
+        h_n1 = -gm / (1 + s * tau) * impedance
+        return h_n1, h_n1 / (s * c_z * branch)
+
+    def residual(p):
+        h_n1, h_nz = responses(p)
+        return np.concatenate([np.log(h_n1 / n1).view(float), np.log(h_nz / nz).view(float)])
+
+    plateau = np.abs(n1[np.argmin(np.abs(frequency - 1e6))])
+    integrator = np.abs(n1[np.argmin(np.abs(frequency - 1e3))]) * 2 * np.pi * 1e3 * c_z
+    start = np.log([integrator, 10 * np.abs(n1[0]) / integrator, plateau / integrator, 0.1e-12, 1e-9])
+    p, result = _solve(residual, start, "compensation")
+    gm, r_out, r_z, c_n1, tau = np.exp(p)
+    log(f"compensation: worst error {np.max(np.abs(result.fun)):.3f} in log magnitude or phase")
+    return {"gm": float(gm), "r_out": float(r_out), "r_z": float(r_z), "c_n1": float(c_n1), "tau": float(tau)}
+
+
+def fit_feed(time, n1, nz, current, r_z, c_z, what):
+    """Share of a path's GATE current fed into Cz, and the amplifier's current while it acts.
+
+    Cz dNZ/dt = (N1 - NZ) / Rz + feed * current, fitted by linear least squares.
+    """
+    time, n1, nz, current = (np.asarray(a, float) for a in (time, n1, nz, current))
+    finite(time, n1, nz, current)
+    if len(time) < 10:
+        raise FitError(f"{what}: {len(time)} points are too few")
+    rate = np.gradient(nz, time)
+    through = (n1 - nz) / r_z
+    if np.ptp(current) <= 0:
+        raise FitError(f"{what}: the path current does not move")
+    feed = np.sum((c_z * rate - through) * current) / np.sum(current**2)
+    return float(feed)
+
+
+def gate_capacitance(vsg, capacitance):
+    """Base, rise, centre and width of C(VSG) = base + rise * sigmoid((VSG - centre) / width)."""
+    vsg, capacitance = np.asarray(vsg, float), np.asarray(capacitance, float)
+    finite(vsg, capacitance)
+    if len(vsg) < 8:
+        raise FitError(f"gate capacitance: {len(vsg)} points are too few")
+    if np.any(capacitance <= 0):
+        raise FitError("gate capacitance: a value is not positive")
+    top = np.max(capacitance)
+
+    def residual(p):
+        model = np.exp(p[0]) + np.exp(p[1]) / (1 + np.exp(-(vsg - p[2]) / np.exp(p[3])))
+        return (model - capacitance) / top
+
+    start = [np.log(np.min(capacitance)), np.log(max(top - np.min(capacitance), 1e-3 * top)), np.median(vsg), np.log(0.05)]
+    p, result = _solve(residual, start, "gate capacitance")
+    log(f"gate capacitance: worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak")
+    return {"base": float(np.exp(p[0])), "rise": float(np.exp(p[1])), "centre": float(p[2]), "width": float(np.exp(p[3]))}
+
+
+def fit_sink(error, copy, current):
+    """Release sink: bounded current of the error, capped at a multiple of the driver copy."""
+    error, copy, current = (np.asarray(a, float) for a in (error, copy, current))
+    finite(error, copy, current)
+    if len(error) < 10:
+        raise FitError(f"release sink: {len(error)} points are too few")
+    top = np.max(current)
+    if top <= 0:
+        raise FitError("release sink: no current")
+
+    def model(p):
+        ramp = bounded(error, np.exp(p[0]), p[1], np.exp(p[2]), 1.0, np.exp(p[4]))
+        cap = np.exp(p[3]) * copy
+        return ramp / (1 + (ramp / cap) ** np.exp(p[4])) ** (1 / np.exp(p[4]))
+
+    def residual(p):
+        return (model(p) - current) / (np.abs(current) + 0.02 * top)
+
+    start = [np.log(1e-2), 0.02, np.log(0.01), np.log(top / np.max(copy)), np.log(2)]
+    p, result = _solve(residual, start, "release sink")
+    log(f"release sink: {len(error)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} %")
+    return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
+            "ratio": float(np.exp(p[3])), "sharpness": float(np.exp(p[4]))}
+
+
+def thermal_voltage(header):
+    """kT/q at the .temp of a corner header."""
+    match = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M)
+    if not match:
+        raise FitError(f"{header} sets no .temp")
+    return 1.380649e-23 * (float(match.group(1)) + 273.15) / 1.602176634e-19
+
+
+# ---- benches
+
+
+def _one(array, what):
+    if len(array) == 0:
+        raise FitError(f"{what}: no point")
+    return array
+
+
+def core_bench(workdir, vdd, vt):
+    run_deck("core.sp", workdir)
+    dc = plots(workdir, "core_dc.raw")[0]
+    gate, vout = dc.vector("v(gate)"), dc.vector("v(vout)")
+    current, monitor = dc.vector("i(vout)"), dc.vector("i(vimon)")
+    finite(gate, vout, current, monitor)
+    vsg, vsd = vdd - gate, vdd - vout
+
+    # pass over the loads and drains that the step visits
+    use = (current > 10e-6) & (current < 40e-3) & (vout > 0.5) & (vout < 1.45)
+    passed = fit_pmos(vsg[use], vsd[use], current[use], vt, "pass")
+
+    # gate voltages of the step's two loads at 1.2 V
+    nominal = np.abs(vout - VOUT) < 1e-6
+    rising = np.argsort(current[nominal])
+    light = float(np.interp(STEP_LIGHT, current[nominal][rising], gate[nominal][rising]))
+    heavy = float(np.interp(STEP_HEAVY, current[nominal][rising], gate[nominal][rising]))
+    in_range = nominal & (current > 1e-3) & (current < 20e-3)
+    ratio = float(np.mean(_one(monitor[in_range], "monitor") / current[in_range]))
+
+    # drain capacitances at the middle gate voltage
+    drains = plots(workdir, "core_ac.raw")
+    if len(drains) != 3:
+        raise FitError(f"core_ac.raw holds {len(drains)} plots, not 3")
+    middle = drains[1]
+    omega = 2 * np.pi * np.real(middle.vector("frequency"))[0]
+    c_gd = float(abs(np.imag(middle.vector("i(vgate)"))[0]) / omega)
+    c_sd = float(abs(np.imag(middle.vector("i(vin)"))[0]) / omega)
+
+    # gate capacitance from the ramp, less the drain part
+    ramp = plots(workdir, "core_ramp.raw")[0]
+    time, vgate, igate = ramp.vector("time"), ramp.vector("v(gate)"), ramp.vector("i(vgate)")
+    finite(time, vgate, igate)
+    slope = np.gradient(vgate, time)
+    falling = (time > 1.5e-6) & (slope < -0.5 * vdd / 20e-6)
+    capacitance = igate[falling] / slope[falling]
+    if np.median(capacitance) < 0:
+        capacitance = -capacitance
+    vsg_ramp = vdd - vgate[falling]
+    window = (vsg_ramp > 0.2) & (vsg_ramp < min(1.6, vdd - 0.1))
+    gate_shape = gate_capacitance(vsg_ramp[window], capacitance[window] - c_gd)
+    return {"pass": passed, "gate_light": light, "gate_heavy": heavy, "monitor_ratio": ratio,
+            "c_gd": c_gd, "c_sd": c_sd, "gate_shape": gate_shape}
+
+
+def write_operating(workdir, values):
+    lines = []
+    for name, value in values.items():
+        lines.append(f".param {name}={value:.9g}")
+        lines.append(f".csparam {name} = {{{name}}}")
+    (Path(workdir) / "operating.sp").write_text("\n".join(lines) + "\n")
+
+
+def compensation_devices(netlist):
+    """The compensation capacitor line of the error amplifier, reconnected from NZ to ground."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "error_amp"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper() == "XCZ":
+            return " ".join([words[0], "nz", "0"] + words[3:])
+    raise FitError(f"{netlist}: error_amp holds no XCZ")
+
+
+def error_amp_bench(workdir, vdd, vt, core):
+    gate_light, gate_heavy = core["gate_light"], core["gate_heavy"]
+    gate_low = max(gate_heavy - 0.3, 0.2)
+    write_operating(workdir, {"gate_light": gate_light, "gate_heavy": gate_heavy, "gate_low": gate_low})
+    run_deck("error_amp.sp", workdir)
+
+    # gate diode with the driver and both paths off
+    diode_plot = plots(workdir, "error_amp_diode.raw")[0]
+    vgate, idiode, n1 = diode_plot.vector("v(gate)"), diode_plot.vector("i(vgate)"), diode_plot.vector("v(xea.n1)")
+    finite(vgate, idiode, n1)
+    use = (idiode > 0.1e-6) & (idiode < 1e-3)
+    diode = fit_diode(vdd - vgate[use], idiode[use], vt)
+
+    def diode_at(gate):
+        return float(np.interp(gate, vgate, idiode))
+
+    # driver from the balance crossings: the GATE source carries the diode less the driver
+    fine = plots(workdir, "error_amp_fine.raw")
+    if len(fine) != 3:
+        raise FitError(f"error_amp_fine.raw holds {len(fine)} plots, not 3")
+    drive_n1, drive_gate, drive_current, copies, balance = [], [], [], [], None
+    for plot in fine:
+        gate = plot.vector("v(gate)")
+        n1 = plot.vector("v(xea.n1)")
+        current = diode_at(gate[0]) - plot.vector("i(vgate)")
+        finite(gate, n1, current)
+        drive_n1.append(n1)
+        drive_gate.append(gate)
+        drive_current.append(current)
+        copies.append(-plot.vector("i(vcopy)"))
+        if balance is None:
+            # light-load balance: the driver carries the diode's current
+            sweep = plot.vector("v(v-sweep)")
+            error = plot.vector("v(vfb)") - 0.6
+            order = np.argsort(current)
+            if not (current.min() < diode_at(gate[0]) < current.max()):
+                raise FitError("the light-load balance lies outside the fine sweep")
+            target = diode_at(gate[0])
+            balance = {"vsns": float(np.interp(target, current[order], sweep[order])),
+                       "offset": float(np.interp(target, current[order], error[order]))}
+    drive_n1, drive_gate, drive_current = map(np.concatenate, (drive_n1, drive_gate, drive_current))
+    copies = np.concatenate(copies)
+    use = (drive_current > 0.2e-6) & (drive_n1 < vdd - 0.05)
+    driver = fit_driver(drive_n1[use], drive_gate[use], drive_current[use], vt)
+    useful = (drive_current > 1e-6) & (drive_current < 20 * STEP_HEAVY / 100)
+    copy_ratio = float(np.sum(copies[useful] * drive_current[useful]) / np.sum(drive_current[useful] ** 2))
+
+    def driver_at(n1, gate):
+        return driver_current(n1, gate, driver["is"], driver["vth"], driver["n"], driver["lambda"], driver["r"], vt)
+
+    # release path from the DC sweeps above the balance, the driver off
+    release_plots = plots(workdir, "error_amp_release.raw")
+    error, current = [], []
+    for plot in release_plots:
+        gate = plot.vector("v(gate)")
+        e = plot.vector("v(vfb)") - plot.vector("v(vrefs)")
+        i = plot.vector("i(vgate)") - diode_at(gate[0]) + driver_at(plot.vector("v(xea.n1)"), gate)
+        above = e > 1e-3
+        error.append(e[above])
+        current.append(i[above])
+    error, current = np.concatenate(error), np.concatenate(current)
+    release = fit_bounded(error, current, "release path")
+
+    # dip path from the downward ramps, the driver nearly off
+    records, feeds = [], []
+    dip_plots = plots(workdir, "error_amp_dip.raw")
+    if len(dip_plots) != 6:
+        raise FitError(f"error_amp_dip.raw holds {len(dip_plots)} plots, not 6")
+    for plot in dip_plots:
+        time = plot.vector("time")
+        gate = plot.vector("v(gate)")
+        e = plot.vector("v(vfb)") - plot.vector("v(vrefs)")
+        n1, nz = plot.vector("v(xea.n1)"), plot.vector("v(xea.nz)")
+        i = diode_at(gate[0]) - driver_at(n1, gate) - plot.vector("i(vgate)")
+        finite(time, gate, e, n1, nz, i)
+        start = int(np.argmax(e < -1e-3))
+        if start == 0 or not np.any(e < -1e-3):
+            raise FitError("a dip ramp does not cross the balance")
+        part = slice(start, None)
+        records.append((time[part], -e[part], gate[part], np.maximum(i[part], 0.0)))
+        feeds.append((time[part], n1[part], nz[part], i[part], e[part]))
+    dip = fit_dip(records, gate_light)
+
+    # release ramps, for the amplifier's downward current
+    rise_plots = plots(workdir, "error_amp_rise.raw")
+    return {"diode": diode, "driver": driver, "copy_ratio": copy_ratio, "release": release,
+            "dip": dip, "balance": balance, "dip_feeds": feeds, "rise_plots": rise_plots,
+            "gate_light": gate_light}
+
+
+def error_amp_small_signal(workdir, balance, gate_light, c_z):
+    write_operating(workdir, {"gate_light": gate_light, "vsns_balance": balance["vsns"]})
+    run_deck("error_amp_ac.sp", workdir)
+    ac = plots(workdir, "error_amp_ac.raw")[0]
+    frequency = np.real(ac.vector("frequency"))
+    vfb = ac.vector("v(vfb)")
+    n1, nz = ac.vector("v(xea.n1)") / vfb, ac.vector("v(xea.nz)") / vfb
+    band = frequency <= 50e6
+    amplifier = fit_compensation(frequency[band], n1[band], nz[band], c_z)
+    gate = plots(workdir, "error_amp_gate.raw")[0]
+    frequency = np.real(gate.vector("frequency"))
+    admittance = gate.vector("i(vgate)")
+    band = (frequency >= 1e6) & (frequency <= 1e7)
+    c_gate = float(np.median(np.abs(np.imag(admittance[band])) / (2 * np.pi * frequency[band])))
+    return amplifier, c_gate
+
+
+def compensation_bench(workdir, netlist):
+    (Path(workdir) / "compensation_devices.sp").write_text(compensation_devices(netlist) + "\n")
+    run_deck("compensation.sp", workdir)
+    plot = plots(workdir, "compensation.raw")[0]
+    omega = 2 * np.pi * np.real(plot.vector("frequency"))[0]
+    return float(abs(np.imag(plot.vector("i(vz)"))[0]) / omega)
+
+
+def divider_bench(workdir):
+    run_deck("divider.sp", workdir)
+    plot = plots(workdir, "divider.raw")[0]
+    vsns, top, middle = plot.vector("v(vsns)"), -plot.vector("i(vsns)"), plot.vector("i(vfb)")
+    finite(vsns, top, middle)
+    r_top = float(1 / np.polyfit(vsns, top, 1)[0])
+    r_bottom = float(0.6 / np.mean(top - middle))
+    if r_top <= 0 or r_bottom <= 0:
+        raise FitError("divider: a resistance is not positive")
+    return r_top, r_bottom
+
+
+def output_cap_bench(workdir):
+    run_deck("output_cap.sp", workdir)
+    plot = plots(workdir, "output_cap.raw")[0]
+    omega = 2 * np.pi * np.real(plot.vector("frequency"))[0]
+    return float(abs(np.imag(plot.vector("i(vout)"))[0]) / omega)
+
+
+def release_sink_bench(workdir):
+    run_deck("release_sink.sp", workdir)
+    error, copy, current = [], [], []
+    for plot, value in zip(plots(workdir, "release_sink.raw"), (0.25e-6, 1e-6, 4e-6, 16e-6)):
+        e = plot.vector("v(vfb)") - 0.6
+        i = plot.vector("i(vout)")
+        error.append(e)
+        copy.append(np.full_like(e, value))
+        current.append(i)
+    error, copy, current = map(np.concatenate, (error, copy, current))
+    if np.median(current[error > 0.1]) < 0:
+        current = -current
+    return fit_sink(error, copy, np.maximum(current, 0.0))
+
+
+def fit_parameters(header, netlist, workdir, vdd):
+    """Model parameters from the block benches at the corner that HEADER sets."""
+    workdir = Path(workdir)
+    prepare(workdir, header, netlist)
+    vt = thermal_voltage(workdir / "header.sp")
+    vdd = float(vdd)
+
+    core = core_bench(workdir, vdd, vt)
+    c_z = compensation_bench(workdir, workdir / "cells.sp")
+    r_top, r_bottom = divider_bench(workdir)
+    c_out = output_cap_bench(workdir)
+    sink = release_sink_bench(workdir)
+    amp = error_amp_bench(workdir, vdd, vt, core)
+    small, c_gate_driver = error_amp_small_signal(workdir, amp["balance"], amp["gate_light"], c_z)
+
+    # amplifier currents and the paths' feeds into Cz
+    r_z = small["r_z"]
+    up, dip_feed = [], []
+    for time, n1, nz, current, error in amp["dip_feeds"]:
+        saturated = (error < -0.1) & (n1 > 0.1)
+        if np.any(saturated):
+            up.append(np.median((n1[saturated] - nz[saturated]) / r_z))
+        busy = (current > 0.2 * np.max(current)) & (n1 < vdd - 0.1)
+        dip_feed.append(fit_feed(time[busy], n1[busy], nz[busy], current[busy], r_z, c_z, "dip feed"))
+    if not up:
+        raise FitError("the dip ramps never saturate the amplifier")
+    down, release_feed = [], []
+    release = amp["release"]
+    for plot in amp["rise_plots"]:
+        time = plot.vector("time")
+        e = plot.vector("v(vfb)") - plot.vector("v(vrefs)")
+        n1, nz = plot.vector("v(xea.n1)"), plot.vector("v(xea.nz)")
+        finite(time, e, n1, nz)
+        current = bounded(e, release["slope"], release["zone"], release["knee"], release["max"], release["sharpness"])
+        saturated = (e > 0.1) & (n1 > 0.1) & (n1 < vdd - 0.05)
+        if np.any(saturated):
+            down.append(np.median((nz[saturated] - n1[saturated]) / r_z))
+        busy = (current > 0.2 * np.max(current)) & (n1 > 0.1) & (nz > 0.1)
+        if np.sum(busy) >= 10:
+            release_feed.append(-fit_feed(time[busy], n1[busy], nz[busy], current[busy], r_z, c_z, "release feed"))
+    if not down or not release_feed:
+        raise FitError("the release ramps show no amplifier current or no release feed")
+
+    passed, diode, driver, dip, shape = core["pass"], amp["diode"], amp["driver"], amp["dip"], core["gate_shape"]
+    parameters = {
+        "r_top": r_top, "r_bottom": r_bottom,
+        "gm": small["gm"], "r_out": small["r_out"], "offset": amp["balance"]["offset"],
+        "i_up": float(np.median(up)), "i_down": float(np.median(down)),
+        "r_z": r_z, "c_z": c_z, "c_n1": small["c_n1"], "tau_ea": small["tau"],
+        "driver_is": driver["is"], "driver_vth": driver["vth"], "driver_n": driver["n"],
+        "driver_lambda": driver["lambda"], "r_d": driver["r"], "copy_ratio": amp["copy_ratio"],
+        "diode_is": diode["is"], "diode_vth": diode["vth"], "diode_n": diode["n"],
+        "pass_is": passed["is"], "pass_vth": passed["vth"], "pass_n": passed["n"],
+        "pass_theta": passed["theta"], "pass_lambda": passed["lambda"],
+        "c_gate": shape["base"] + c_gate_driver, "c_gate_rise": shape["rise"],
+        "c_gate_vsg": shape["centre"], "c_gate_width": shape["width"],
+        "c_gd": core["c_gd"], "c_sd": core["c_sd"], "c_out": c_out,
+        "dip_slope": dip["slope"], "dip_zone": dip["zone"], "dip_knee": dip["knee"], "dip_max": dip["max"],
+        "dip_sharpness": dip["sharpness"], "dip_lambda": dip["lambda"], "dip_gate": amp["gate_light"],
+        "dip_tau": dip["tau"], "dip_feed": float(np.median(dip_feed)),
+        "release_slope": release["slope"], "release_zone": release["zone"], "release_knee": release["knee"],
+        "release_max": release["max"], "release_sharpness": release["sharpness"],
+        "release_feed": float(np.median(release_feed)),
+        "sink_slope": sink["slope"], "sink_zone": sink["zone"], "sink_knee": sink["knee"],
+        "sink_ratio": sink["ratio"], "sink_sharpness": sink["sharpness"],
+        "monitor_ratio": core["monitor_ratio"],
+    }
+    for name, value in parameters.items():
+        if not np.isfinite(value):
+            raise FitError(f"parameter {name} is not finite")
+    log(f"{len(parameters)} parameters fitted")
+    return parameters
+
+
+def compile_model(workdir):
+    """Compile model/macsel.va into WORKDIR with OpenVAF and return the .osdi path."""
+    if shutil.which("openvaf") is None:
+        raise FitError("openvaf is not on PATH")
+    target = Path(workdir).resolve() / "macsel.osdi"
+    if target.exists():
+        target.unlink()
+    run = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if run.returncode != 0 or not target.is_file():
+        raise FitError(f"openvaf failed on {SOURCE}: {run.stdout}{run.stderr}")
+    log(f"compiled {target}")
+    return target
+
+
+def model_lines(parameters):
+    """The .model card and the instance that replace 'xdut vin 0 vout vout vref imon macsel'."""
+    if not parameters:
+        raise FitError("no parameters")
+    words = []
+    for name, value in parameters.items():
+        if not np.isfinite(value):
+            raise FitError(f"parameter {name} is not finite")
+        words.append(f"+ {name}={value:.9g}")
+    return [f".model {MODEL_NAME} macsel", *words, f"ndut vin 0 vout vout vref imon {MODEL_NAME}"]
