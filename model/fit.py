@@ -84,11 +84,9 @@ def run_deck(name, workdir, source=BENCHES):
     if not deck.is_file():
         raise FitError(f"deck {deck} does not exist")
     shutil.copyfile(deck, workdir / name)
+    # appended raw files must start empty
     for raw in workdir.glob(f"{Path(name).stem}*.raw"):
         raw.unlink()
-    if name.startswith("error_amp."):
-        for raw in workdir.glob("error_amp_*.raw"):
-            raw.unlink()
     if shutil.which("ngspice") is None:
         raise FitError("ngspice is not on PATH")
     log(f"running {name}")
@@ -123,9 +121,10 @@ def ekv(u, vt):
     return softplus(u / (2 * vt)) ** 2
 
 
-def pmos_current(vsg, vsd, scale, vth, slope, theta, lam, vt):
+def pmos_current(vsg, vsd, scale, vth, slope, theta, lam, vt, drain=1.0):
     vp = (vsg - vth) / slope
-    return scale * (ekv(vp, vt) - ekv(vp - vsd, vt)) * (1 + lam * vt * softplus(vsd / vt)) / (1 + theta * vt * softplus(vp / vt))
+    return (scale * (ekv(vp, vt) - ekv(vp - drain * vsd, vt)) * (1 + lam * vt * softplus(vsd / vt))
+            / (1 + theta * vt * softplus(vp / vt)))
 
 
 def driver_current(vn1, vgate, scale, vth, slope, lam, resistance, vt):
@@ -166,33 +165,53 @@ def lagged(time, target, tau):
 # ---- fits
 
 
-def _solve(residual, start, what, bounds=(-np.inf, np.inf)):
+def _solve(residual, start, what, worst, bounds=(-np.inf, np.inf)):
+    """Least squares from START; the largest residual must stay within WORST."""
     result = least_squares(residual, start, bounds=bounds, x_scale="jac", max_nfev=4000)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise FitError(f"{what}: the fit did not converge ({result.message})")
+    error = np.max(np.abs(result.fun))
+    if not error <= worst:
+        raise FitError(f"{what}: the form does not fit the response (worst residual {error:.3g}, allowed {worst:g})")
     return result.x, result
 
 
-def fit_pmos(vsg, vsd, current, vt, what="pmos"):
-    """Scale, threshold, slope factor, mobility and length terms of an EKV PMOS."""
+def fit_pmos(vsg, vsd, current, vt, conductance=None, what="pmos"):
+    """Scale, threshold, slope factor, mobility, length and drain terms of an EKV PMOS.
+
+    CONDUCTANCE, (vsg, vsd, step, gds) with gds taken over VSD +- step, adds the output
+    conductance to the fit at a third of the weight of the current.
+    """
     vsg, vsd, current = (np.asarray(a, float) for a in (vsg, vsd, current))
     finite(vsg, vsd, current)
     if len(current) < 8:
         raise FitError(f"{what}: {len(current)} points are too few")
     if np.any(current <= 0):
         raise FitError(f"{what}: a current is not positive")
+    if conductance is not None:
+        conductance = [np.asarray(a, float) for a in conductance]
+        finite(*conductance)
+        if np.any(conductance[2] <= 0) or np.any(conductance[3] <= 0):
+            raise FitError(f"{what}: an output conductance is not positive")
+
+    def model(p, vsg, vsd):
+        return pmos_current(vsg, vsd, np.exp(p[0]), p[1], p[2], np.exp(p[3]), np.exp(p[4]), vt, p[5])
 
     def residual(p):
-        model = pmos_current(vsg, vsd, np.exp(p[0]), p[1], p[2], np.exp(p[3]), np.exp(p[4]), vt)
-        return np.log(model / current)
+        parts = [np.log(model(p, vsg, vsd) / current)]
+        if conductance is not None:
+            g_vsg, g_vsd, step, gds = conductance
+            slope = (model(p, g_vsg, g_vsd + step) - model(p, g_vsg, g_vsd - step)) / (2 * step)
+            parts.append(np.log(np.maximum(slope, 1e-30) / gds) / 3)
+        return np.concatenate(parts)
 
-    start = [np.log(np.max(current)), 0.5, 1.3, np.log(0.1), np.log(0.02)]
-    bounds = ([-40, -0.5, 1.0, np.log(1e-4), np.log(1e-5)], [5, 1.5, 3.0, np.log(20), np.log(2)])
-    p, result = _solve(residual, start, what, bounds)
-    error = np.max(np.abs(result.fun))
+    start = [np.log(np.max(current)), 0.5, 1.3, np.log(0.1), np.log(0.02), 1.0]
+    bounds = ([-40, -0.5, 1.0, np.log(1e-4), np.log(1e-5), 0.2], [5, 1.5, 3.0, np.log(20), np.log(2), 1.5])
+    p, result = _solve(residual, start, what, 0.3, bounds)
+    error = np.max(np.abs(result.fun[: len(current)]))
     log(f"{what}: {len(current)} points, worst current error {100 * (np.exp(error) - 1):.1f} %")
     return {"is": float(np.exp(p[0])), "vth": float(p[1]), "n": float(p[2]),
-            "theta": float(np.exp(p[3])), "lambda": float(np.exp(p[4]))}
+            "theta": float(np.exp(p[3])), "lambda": float(np.exp(p[4])), "drain": float(p[5])}
 
 
 def fit_diode(vsg, current, vt):
@@ -208,7 +227,7 @@ def fit_diode(vsg, current, vt):
         model = pmos_current(vsg, vsg, np.exp(p[0]), p[1], p[2], 0.0, 0.0, vt)
         return np.log(model / current)
 
-    p, result = _solve(residual, [np.log(np.max(current)), 0.5, 1.3], "diode",
+    p, result = _solve(residual, [np.log(np.max(current)), 0.5, 1.3], "diode", 0.3,
                        ([-40, -0.5, 1.0], [5, 1.5, 3.0]))
     log(f"diode: {len(current)} points, worst current error {100 * (np.exp(np.max(np.abs(result.fun))) - 1):.1f} %")
     return {"is": float(np.exp(p[0])), "vth": float(p[1]), "n": float(p[2])}
@@ -231,14 +250,17 @@ def fit_driver(vn1, vgate, current, vt):
     start = [np.log(top), 0.5, 1.3, np.log(0.02), np.log(1e3)]
     bounds = ([np.log(top) - 15, -0.5, 1.0, np.log(1e-5), np.log(1.0)],
               [np.log(top) + 10, 1.5, 3.0, np.log(2), np.log(1e6)])
-    p, result = _solve(residual, start, "driver", bounds)
+    p, result = _solve(residual, start, "driver", 0.3, bounds)
     log(f"driver: {len(current)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of current plus 2 % of peak")
     return {"is": float(np.exp(p[0])), "vth": float(p[1]), "n": float(p[2]),
             "lambda": float(np.exp(p[3])), "r": float(np.exp(p[4]))}
 
 
 def fit_bounded(x, current, what):
-    """Slope, dead zone, knee, limit and sharpness of a bounded current of X."""
+    """Slope, dead zone, knee, limit and sharpness of a bounded current of X.
+
+    The dead zone is never negative, because a path at rest carries no current.
+    """
     x, current = np.asarray(x, float), np.asarray(current, float)
     finite(x, current)
     if len(x) < 10:
@@ -251,10 +273,10 @@ def fit_bounded(x, current, what):
     def residual(p):
         return (bounded(x, np.exp(p[0]), p[1], np.exp(p[2]), np.exp(p[3]), np.exp(p[4])) - current) / top
 
-    start = [np.log(2 * top / span), np.min(x) + 0.1 * span, np.log(0.1 * span), np.log(1.2 * top), np.log(2)]
-    bounds = ([-30, np.min(x) - span, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0)],
+    start = [np.log(2 * top / span), max(np.min(x), 0.0) + 0.1 * span, np.log(0.1 * span), np.log(1.2 * top), np.log(2)]
+    bounds = ([-30, 0.0, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0)],
               [10, np.max(x), np.log(span), np.log(100 * top), np.log(20)])
-    p, result = _solve(residual, start, what, bounds)
+    p, result = _solve(residual, start, what, 0.15, bounds)
     log(f"{what}: {len(x)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak")
     return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
             "max": float(np.exp(p[3])), "sharpness": float(np.exp(p[4]))}
@@ -286,9 +308,9 @@ def fit_dip(records, reference_gate):
         return np.concatenate(parts)
 
     start = [np.log(2 * top / span), 0.1 * span, np.log(0.1 * span), np.log(1.2 * top), np.log(2), 0.0, np.log(10e-9)]
-    bounds = ([-30, -span, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0), -5, np.log(1e-11)],
+    bounds = ([-30, 0.0, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0), -5, np.log(1e-11)],
               [10, span, np.log(span), np.log(100 * top), np.log(20), 5, np.log(1e-6)])
-    p, result = _solve(residual, start, "dip path", bounds)
+    p, result = _solve(residual, start, "dip path", 0.2, bounds)
     log(f"dip path: {len(result.fun)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak, "
         f"lag {1e9 * np.exp(p[6]):.1f} ns")
     return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
@@ -320,7 +342,7 @@ def fit_compensation(frequency, n1, nz, c_z):
     plateau = np.abs(n1[np.argmin(np.abs(frequency - 1e6))])
     integrator = np.abs(n1[np.argmin(np.abs(frequency - 1e3))]) * 2 * np.pi * 1e3 * c_z
     start = np.log([integrator, 10 * np.abs(n1[0]) / integrator, plateau / integrator, 0.1e-12, 1e-9])
-    p, result = _solve(residual, start, "compensation")
+    p, result = _solve(residual, start, "compensation", 0.5)
     gm, r_out, r_z, c_n1, tau = np.exp(p)
     log(f"compensation: worst error {np.max(np.abs(result.fun)):.3f} in log magnitude or phase")
     return {"gm": float(gm), "r_out": float(r_out), "r_z": float(r_z), "c_n1": float(c_n1), "tau": float(tau)}
@@ -358,7 +380,7 @@ def gate_capacitance(vsg, capacitance):
         return (model - capacitance) / top
 
     start = [np.log(np.min(capacitance)), np.log(max(top - np.min(capacitance), 1e-3 * top)), np.median(vsg), np.log(0.05)]
-    p, result = _solve(residual, start, "gate capacitance")
+    p, result = _solve(residual, start, "gate capacitance", 0.1)
     log(f"gate capacitance: worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak")
     return {"base": float(np.exp(p[0])), "rise": float(np.exp(p[1])), "centre": float(p[2]), "width": float(np.exp(p[3]))}
 
@@ -382,7 +404,8 @@ def fit_sink(error, copy, current):
         return (model(p) - current) / (np.abs(current) + 0.02 * top)
 
     start = [np.log(1e-2), 0.02, np.log(0.01), np.log(top / np.max(copy)), np.log(2)]
-    p, result = _solve(residual, start, "release sink")
+    bounds = ([-30, 0.0, np.log(1e-5), -10, np.log(1.0)], [10, 0.5, np.log(1.0), 20, np.log(20)])
+    p, result = _solve(residual, start, "release sink", 0.6, bounds)
     log(f"release sink: {len(error)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} %")
     return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
             "ratio": float(np.exp(p[3])), "sharpness": float(np.exp(p[4]))}
@@ -413,9 +436,18 @@ def core_bench(workdir, vdd, vt):
     finite(gate, vout, current, monitor)
     vsg, vsd = vdd - gate, vdd - vout
 
-    # pass over the loads and drains that the step visits
+    # pass over the loads and drains that the step visits, with its output conductance
+    rows = np.unique(np.round(vout, 6))
+    if len(gate) % len(rows) or len(rows) < 3:
+        raise FitError("core_dc.raw is not a grid of VOUT and GATE")
+    shape = (len(rows), len(gate) // len(rows))
+    grid_vsd, grid_current = vsd.reshape(shape), current.reshape(shape)
+    half_step = (grid_vsd[:-2] - grid_vsd[2:]) / 2
+    gds = (grid_current[:-2] - grid_current[2:]) / (2 * half_step)
     use = (current > 10e-6) & (current < 40e-3) & (vout > 0.5) & (vout < 1.45)
-    passed = fit_pmos(vsg[use], vsd[use], current[use], vt, "pass")
+    inner = use.reshape(shape)[1:-1] & (gds > 0)
+    conductance = (vsg.reshape(shape)[1:-1][inner], grid_vsd[1:-1][inner], half_step[inner], gds[inner])
+    passed = fit_pmos(vsg[use], vsd[use], current[use], vt, conductance, "pass")
 
     # gate voltages of the step's two loads at 1.2 V
     nominal = np.abs(vout - VOUT) < 1e-6
@@ -676,7 +708,7 @@ def fit_parameters(header, netlist, workdir, vdd):
         "driver_lambda": driver["lambda"], "r_d": driver["r"], "copy_ratio": amp["copy_ratio"],
         "diode_is": diode["is"], "diode_vth": diode["vth"], "diode_n": diode["n"],
         "pass_is": passed["is"], "pass_vth": passed["vth"], "pass_n": passed["n"],
-        "pass_theta": passed["theta"], "pass_lambda": passed["lambda"],
+        "pass_theta": passed["theta"], "pass_lambda": passed["lambda"], "pass_drain": passed["drain"],
         "c_gate": shape["base"] + c_gate_driver, "c_gate_rise": shape["rise"],
         "c_gate_vsg": shape["centre"], "c_gate_width": shape["width"],
         "c_gd": core["c_gd"], "c_sd": core["c_sd"], "c_out": c_out,

@@ -42,6 +42,7 @@ module macsel(vin, vss, vout, vsns, vref, imon);
     parameter real pass_n = 1.3 from (0:inf);
     parameter real pass_theta = 0 from [0:inf);
     parameter real pass_lambda = 0 from [0:inf);
+    parameter real pass_drain = 1 from (0:inf);
 
     // capacitances at GATE and VOUT
     parameter real c_gate = 3e-12 from [0:inf);
@@ -161,7 +162,7 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         // pass array
         vsd = V(vin, vout);
         vp = (vsg - pass_vth) / pass_n;
-        i_pass = pass_is * (ekv(vp, vt) - ekv(vp - vsd, vt)) * (1 + pass_lambda * vt * softplus(vsd / vt))
+        i_pass = pass_is * (ekv(vp, vt) - ekv(vp - pass_drain * vsd, vt)) * (1 + pass_lambda * vt * softplus(vsd / vt))
             / (1 + pass_theta * softplus(vp / vt) * vt);
         I(vin, vout) <+ i_pass;
 
