@@ -445,7 +445,8 @@ def core_bench(workdir, vdd, vt):
     half_step = (grid_vsd[:-2] - grid_vsd[2:]) / 2
     gds = (grid_current[:-2] - grid_current[2:]) / (2 * half_step)
     use = (current > 10e-6) & (current < 40e-3) & (vout > 0.5) & (vout < 1.45)
-    inner = use.reshape(shape)[1:-1] & (gds > 0)
+    # the output conductance only where it sets the loop and PSRR, above 0.5 mA
+    inner = use.reshape(shape)[1:-1] & (grid_current[1:-1] > 0.5e-3) & (gds > 0)
     conductance = (vsg.reshape(shape)[1:-1][inner], grid_vsd[1:-1][inner], half_step[inner], gds[inner])
     passed = fit_pmos(vsg[use], vsd[use], current[use], vt, conductance, "pass")
 

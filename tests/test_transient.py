@@ -273,3 +273,20 @@ def test_cli_failures_print_no_figure(damage, message, tmp_path):
     assert run.returncode != 0
     assert not FIGURE_LINE.search(run.stdout)
     assert message in run.stderr
+
+
+def test_undershoot_reads_the_lowest_point_after_the_rising_edge():
+    time = np.linspace(0, 40e-6, 4001)
+    def dip(centre, depth):
+        return depth * np.clip(1 - np.abs(time - centre) / 1e-6, 0, None)
+
+    vout = 1.2 - dip(21e-6, 0.25) + 0.01 * (time > 30e-6)
+    assert abs(transient.undershoot_mv(time, vout, 20e-6, 39e-6) - 250.0) < 0.5
+    # a deeper dip before the edge is not the step's
+    earlier = vout - dip(10e-6, 0.4)
+    assert abs(transient.undershoot_mv(time, earlier, 20e-6, 39e-6) - 250.0) < 0.5
+    assert abs(transient.undershoot_mv(time, earlier, 9e-6, 19e-6) - 400.0) < 0.5
+    with pytest.raises(MeasureError, match="empty"):
+        transient.undershoot_mv(time, vout, 20e-6, 20e-6)
+    with pytest.raises(MeasureError, match="outside the record"):
+        transient.undershoot_mv(time, vout, 20e-6, 41e-6)

@@ -74,7 +74,7 @@ The transient rows are the open part of the design. The dip and release paths mu
 
 ## Use
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, netgen and KLayout, Python 3.11 with pip, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today `signoff/core.toml` ends in SIGNOFF PASS and `signoff/macsel.toml` in SIGNOFF OPEN, with the open items of `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, OpenVAF, Magic, netgen and KLayout, Python 3.11 with pip, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today `signoff/core.toml` ends in SIGNOFF PASS and `signoff/macsel.toml` in SIGNOFF OPEN, with the open items of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -95,8 +95,9 @@ The crossed corners (slow transistors with fast passives and the reverse, fast a
 | `layout/` | The gdstk script of the core and its bus-drop calculation (`core.md`) |
 | `benches/` | ngspice decks, one per figure group |
 | `measure/` | Raw-file reader and the extractors the benches' post scripts run |
+| `model/` | The Verilog-A macromodel, its fit from block benches and the model bench (`doc/model.md`) |
 | `signoff/` | The locked limits, the configurations and the list of open items |
 | `corners/` | Configurations of the crossed corners, kept out of CI |
-| `doc/` | Design review, design-failure notes, attempts on missed limits, gm/ID tables, crossed corners |
+| `doc/` | Design review, design-failure notes, attempts on missed limits, gm/ID tables, crossed corners, the macromodel |
 | `scripts/` | gm/ID tables, results table, plots, and the merge of the extracted core |
 | `tests/` | pytest cases; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
