@@ -32,7 +32,7 @@ def log(text):
     raw.log("model.fit", text)
 
 
-# ---- running decks
+# run ngspice decks
 
 
 def kit_osdi_lines():
@@ -84,7 +84,7 @@ def run_deck(name, workdir, source=BENCHES):
     if not deck.is_file():
         raise FitError(f"deck {deck} does not exist")
     shutil.copyfile(deck, workdir / name)
-    # appended raw files must start empty
+    # clear appended raw files
     for raw in workdir.glob(f"{Path(name).stem}*.raw"):
         raw.unlink()
     if shutil.which("ngspice") is None:
@@ -110,7 +110,7 @@ def finite(*arrays):
             raise FitError("a response holds a non-finite value")
 
 
-# ---- device forms shared with model/macsel.va
+# evaluate the device forms of model/macsel.va
 
 
 def softplus(x):
@@ -162,7 +162,7 @@ def lagged(time, target, tau):
     return out
 
 
-# ---- fits
+# fit forms to responses
 
 
 def _solve(residual, start, what, worst, bounds=(-np.inf, np.inf)):
@@ -419,7 +419,7 @@ def thermal_voltage(header):
     return 1.380649e-23 * (float(match.group(1)) + 273.15) / 1.602176634e-19
 
 
-# ---- benches
+# run the block benches
 
 
 def _one(array, what):
@@ -436,7 +436,7 @@ def core_bench(workdir, vdd, vt):
     finite(gate, vout, current, monitor)
     vsg, vsd = vdd - gate, vdd - vout
 
-    # pass over the loads and drains that the step visits, with its output conductance
+    # fit the pass over the step's loads
     rows = np.unique(np.round(vout, 6))
     if len(gate) % len(rows) or len(rows) < 3:
         raise FitError("core_dc.raw is not a grid of VOUT and GATE")
@@ -445,12 +445,13 @@ def core_bench(workdir, vdd, vt):
     half_step = (grid_vsd[:-2] - grid_vsd[2:]) / 2
     gds = (grid_current[:-2] - grid_current[2:]) / (2 * half_step)
     use = (current > 10e-6) & (current < 40e-3) & (vout > 0.5) & (vout < 1.45)
-    # the output conductance only where it sets the loop and PSRR, above 0.5 mA
+    # The output conductance enters only above 0.5 mA, where it sets the loop gain and PSRR;
+    # below that the kit's drain-induced barrier lowering outgrows the length term.
     inner = use.reshape(shape)[1:-1] & (grid_current[1:-1] > 0.5e-3) & (gds > 0)
     conductance = (vsg.reshape(shape)[1:-1][inner], grid_vsd[1:-1][inner], half_step[inner], gds[inner])
     passed = fit_pmos(vsg[use], vsd[use], current[use], vt, conductance, "pass")
 
-    # gate voltages of the step's two loads at 1.2 V
+    # find the step's gate voltages
     nominal = np.abs(vout - VOUT) < 1e-6
     rising = np.argsort(current[nominal])
     light = float(np.interp(STEP_LIGHT, current[nominal][rising], gate[nominal][rising]))
@@ -458,7 +459,7 @@ def core_bench(workdir, vdd, vt):
     in_range = nominal & (current > 1e-3) & (current < 20e-3)
     ratio = float(np.mean(_one(monitor[in_range], "monitor") / current[in_range]))
 
-    # drain capacitances at the middle gate voltage
+    # read the drain capacitances
     drains = plots(workdir, "core_ac.raw")
     if len(drains) != 3:
         raise FitError(f"core_ac.raw holds {len(drains)} plots, not 3")
@@ -467,7 +468,7 @@ def core_bench(workdir, vdd, vt):
     c_gd = float(abs(np.imag(middle.vector("i(vgate)"))[0]) / omega)
     c_sd = float(abs(np.imag(middle.vector("i(vin)"))[0]) / omega)
 
-    # gate capacitance from the ramp, less the drain part
+    # derive the gate capacitance
     ramp = plots(workdir, "core_ramp.raw")[0]
     time, vgate, igate = ramp.vector("time"), ramp.vector("v(gate)"), ramp.vector("i(vgate)")
     finite(time, vgate, igate)
@@ -513,7 +514,7 @@ def error_amp_bench(workdir, vdd, vt, core):
     write_operating(workdir, {"gate_light": gate_light, "gate_heavy": gate_heavy, "gate_low": gate_low})
     run_deck("error_amp.sp", workdir)
 
-    # gate diode with the driver and both paths off
+    # fit the gate diode
     diode_plot = plots(workdir, "error_amp_diode.raw")[0]
     vgate, idiode, n1 = diode_plot.vector("v(gate)"), diode_plot.vector("i(vgate)"), diode_plot.vector("v(xea.n1)")
     finite(vgate, idiode, n1)
@@ -523,7 +524,7 @@ def error_amp_bench(workdir, vdd, vt, core):
     def diode_at(gate):
         return float(np.interp(gate, vgate, idiode))
 
-    # driver from the balance crossings: the GATE source carries the diode less the driver
+    # fit the driver across the balance
     fine = plots(workdir, "error_amp_fine.raw")
     if len(fine) != 3:
         raise FitError(f"error_amp_fine.raw holds {len(fine)} plots, not 3")
@@ -538,7 +539,7 @@ def error_amp_bench(workdir, vdd, vt, core):
         drive_current.append(current)
         copies.append(-plot.vector("i(vcopy)"))
         if balance is None:
-            # light-load balance: the driver carries the diode's current
+            # find the light-load balance
             sweep = plot.vector("v(v-sweep)")
             error = plot.vector("v(vfb)") - 0.6
             order = np.argsort(current)
@@ -557,7 +558,7 @@ def error_amp_bench(workdir, vdd, vt, core):
     def driver_at(n1, gate):
         return driver_current(n1, gate, driver["is"], driver["vth"], driver["n"], driver["lambda"], driver["r"], vt)
 
-    # release path from the DC sweeps above the balance, the driver off
+    # fit the release path
     release_plots = plots(workdir, "error_amp_release.raw")
     error, current = [], []
     for plot in release_plots:
@@ -570,7 +571,7 @@ def error_amp_bench(workdir, vdd, vt, core):
     error, current = np.concatenate(error), np.concatenate(current)
     release = fit_bounded(error, current, "release path")
 
-    # dip path from the downward ramps, the driver nearly off
+    # fit the dip path to its ramps
     records, feeds = [], []
     dip_plots = plots(workdir, "error_amp_dip.raw")
     if len(dip_plots) != 6:
@@ -590,7 +591,7 @@ def error_amp_bench(workdir, vdd, vt, core):
         feeds.append((time[part], n1[part], nz[part], i[part], e[part]))
     dip = fit_dip(records, gate_light)
 
-    # release ramps, for the amplifier's downward current
+    # keep the release ramps
     rise_plots = plots(workdir, "error_amp_rise.raw")
     return {"diode": diode, "driver": driver, "copy_ratio": copy_ratio, "release": release,
             "dip": dip, "balance": balance, "dip_feeds": feeds, "rise_plots": rise_plots,
@@ -671,7 +672,7 @@ def fit_parameters(header, netlist, workdir, vdd):
     amp = error_amp_bench(workdir, vdd, vt, core)
     small, c_gate_driver = error_amp_small_signal(workdir, amp["balance"], amp["gate_light"], c_z)
 
-    # amplifier currents and the paths' feeds into Cz
+    # find slew currents and feeds
     r_z = small["r_z"]
     up, dip_feed = [], []
     for time, n1, nz, current, error in amp["dip_feeds"]:

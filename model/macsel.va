@@ -138,6 +138,8 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         I(amplifier) <+ 1e-6 * (V(amplifier) - 1e6 * i_ea);
         I(amplifier) <+ 1e-6 * tau_ea * ddt(V(amplifier));
         I(n1, vss) <+ -1e-6 * V(amplifier) + V(n1, vss) / r_out;
+        // N1 is held between the rails by 1 mS with a 10 mV knee, stiff against the
+        // microamperes of the amplifier, as its output devices do
         I(n1, vss) <+ 1e-3 * 0.01 * (softplus((V(n1, vss) - V(vin, vss)) / 0.01) - softplus(-V(n1, vss) / 0.01));
         I(n1, vss) <+ c_n1 * ddt(V(n1, vss));
 
@@ -174,8 +176,10 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         I(vout, vss) <+ c_out * ddt(V(vout, vss));
 
         // dip path, lagging through an auxiliary node in microamperes
+        // Each path's current closes with its output device's drain voltage, so that a path
+        // never drives GATE or VOUT past a rail while VIN ramps.
         ramp = bounded(-error - offset, dip_slope, dip_zone, dip_knee, dip_max, dip_sharpness)
-            * exp(dip_lambda * (V(gate, vss) - dip_gate));
+            * exp(dip_lambda * (V(gate, vss) - dip_gate)) * (1 - exp(-softplus(V(gate, vss) / vt)));
         I(dip) <+ 1e-6 * (V(dip) - 1e6 * ramp);
         I(dip) <+ 1e-6 * dip_tau * ddt(V(dip));
         i_dip = 1e-6 * V(dip);
@@ -183,7 +187,8 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         I(vin, nz) <+ dip_feed * i_dip;
 
         // release path
-        i_release = bounded(error + offset, release_slope, release_zone, release_knee, release_max, release_sharpness);
+        i_release = bounded(error + offset, release_slope, release_zone, release_knee, release_max, release_sharpness)
+            * (1 - exp(-softplus(V(vin, gate) / vt)));
         I(vin, gate) <+ i_release;
         I(nz, vss) <+ release_feed * i_release;
 
@@ -191,7 +196,7 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         ramp = bounded(error + offset, sink_slope, sink_zone, sink_knee, 1, sink_sharpness);
         cap = sink_ratio * copy_ratio * i_forward + 1e-15;
         i_sink = ramp / pow(1 + pow(ramp / cap, sink_sharpness), 1 / sink_sharpness);
-        I(vout, vss) <+ i_sink;
+        I(vout, vss) <+ i_sink * (1 - exp(-softplus(V(vout, vss) / vt)));
 
         // monitor
         I(vin, imon) <+ monitor_ratio * i_pass;

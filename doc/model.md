@@ -62,15 +62,17 @@ lines = model_lines(parameters)
 
 ## Agreement
 
-The undershoot of the 1 to 10 mA step, from `signoff sim signoff/macsel.toml model --corner X` at each corner, with the core extracted and merged and every other block on the schematic:
+The table gives the undershoot of the 1 to 10 mA step at each corner's own VIN. The figures come from one `signoff sim -j 3 --out build/signoff/model_final signoff/macsel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, which runs `signoff sim signoff/macsel.toml model --corner X` for the five corners, three at a time, in 2 min 43 s of wall time. The transistors are the schematic blocks with Magic's extraction of the drawn core, fingers merged, and the model is fitted to the same netlist.
 
 | Corner | VIN | Transistors | Model | Error |
 |---|---|---|---|---|
-| tt | 2.5 V | | | |
-| ss_hot | 1.8 V | | | |
-| ss_cold | 1.8 V | | | |
-| ff_cold | 3.3 V | | | |
-| ff_hot | 3.3 V | | | |
+| tt | 2.5 V | 211.9 mV | 216.3 mV | +2.1 % |
+| ss_hot | 1.8 V | 318.6 mV | 320.6 mV | +0.6 % |
+| ss_cold | 1.8 V | 257.2 mV | 266.9 mV | +3.8 % |
+| ff_cold | 3.3 V | 155.9 mV | 161.7 mV | +3.7 % |
+| ff_hot | 3.3 V | 200.0 mV | 200.1 mV | +0.0 % |
+
+The small-signal paths were compared by hand at ss_hot with VIN = 1.8 V and 20 mA, where the pass array nears the triode region, on an earlier fit whose only difference from this one was a release path that carried a little gain at rest. The stimulus of `benches/psrr.sp` gave 46.5 dB at 1 kHz and 9.3 dB at 10 MHz on the model against 43.6 dB and 5.5 dB on the transistors, because the model's pass has a slightly lower output conductance at the triode knee and the model leaves out the error amplifier's coupling from VIN. Treat the model's PSRR near dropout as a few decibels optimistic.
 
 ## Planted fault
 
