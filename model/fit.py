@@ -348,6 +348,30 @@ def fit_compensation(frequency, n1, nz, c_z):
     return {"gm": float(gm), "r_out": float(r_out), "r_z": float(r_z), "c_n1": float(c_n1), "tau": float(tau)}
 
 
+def fit_supply(frequency, n1_supply, n1_feedback, amplifier, c_z):
+    """Input-referred supply coupling at low frequency and the capacitance from VIN to N1.
+
+    N1's response to VIN is taken as the low-frequency ratio times its response to VFB,
+    plus the current of a capacitance from VIN into N1's impedance.
+    """
+    frequency, n1_supply, n1_feedback = (np.asarray(a) for a in (frequency, n1_supply, n1_feedback))
+    finite(frequency, n1_supply, n1_feedback)
+    low = frequency <= 100
+    high = (frequency >= 1e6) & (frequency <= 30e6)
+    if np.sum(low) < 2 or np.sum(high) < 4:
+        raise FitError("supply: the response does not span 100 Hz and 1 to 30 MHz")
+    coupling = float(np.median(np.real(n1_supply[low] / n1_feedback[low])))
+    s = 2j * np.pi * frequency[high]
+    impedance = 1 / (1 / amplifier["r_out"] + s * amplifier["c_n1"] + 1 / (amplifier["r_z"] + 1 / (s * c_z)))
+    rest = n1_supply[high] - coupling * n1_feedback[high]
+    basis = s * impedance
+    capacitance = float(np.real(np.sum(np.conj(basis) * rest)) / np.sum(np.abs(basis) ** 2))
+    if not 0 <= capacitance < amplifier["c_n1"]:
+        raise FitError(f"supply: {capacitance:.3g} F from VIN to N1 lies outside 0 to c_n1")
+    log(f"supply: {1e3 * coupling:.3f} mV/V at the input, {1e15 * capacitance:.1f} fF from VIN to N1")
+    return coupling, capacitance
+
+
 def fit_feed(time, n1, nz, current, r_z, c_z, what):
     """Share of a path's GATE current fed into Cz, and the amplifier's current while it acts.
 
@@ -607,6 +631,11 @@ def error_amp_small_signal(workdir, balance, gate_light, c_z):
     n1, nz = ac.vector("v(xea.n1)") / vfb, ac.vector("v(xea.nz)") / vfb
     band = frequency <= 50e6
     amplifier = fit_compensation(frequency[band], n1[band], nz[band], c_z)
+    supply_plot = plots(workdir, "error_amp_supply.raw")[0]
+    supply_frequency = np.real(supply_plot.vector("frequency"))
+    if not np.allclose(supply_frequency, frequency):
+        raise FitError("error_amp_supply.raw and error_amp_ac.raw differ in frequency")
+    amplifier["supply"], amplifier["c_n1_vin"] = fit_supply(frequency, supply_plot.vector("v(xea.n1)"), n1, amplifier, c_z)
     gate = plots(workdir, "error_amp_gate.raw")[0]
     frequency = np.real(gate.vector("frequency"))
     admittance = gate.vector("i(vgate)")
@@ -705,7 +734,8 @@ def fit_parameters(header, netlist, workdir, vdd):
         "r_top": r_top, "r_bottom": r_bottom,
         "gm": small["gm"], "r_out": small["r_out"], "offset": amp["balance"]["offset"],
         "i_up": float(np.median(up)), "i_down": float(np.median(down)),
-        "r_z": r_z, "c_z": c_z, "c_n1": small["c_n1"], "tau_ea": small["tau"],
+        "r_z": r_z, "c_z": c_z, "c_n1": small["c_n1"] - small["c_n1_vin"], "c_n1_vin": small["c_n1_vin"],
+        "tau_ea": small["tau"], "supply": small["supply"], "vin_nominal": vdd,
         "driver_is": driver["is"], "driver_vth": driver["vth"], "driver_n": driver["n"],
         "driver_lambda": driver["lambda"], "r_d": driver["r"], "copy_ratio": amp["copy_ratio"],
         "diode_is": diode["is"], "diode_vth": diode["vth"], "diode_n": diode["n"],

@@ -22,6 +22,9 @@ module macsel(vin, vss, vout, vsns, vref, imon);
     parameter real c_z = 36e-12 from (0:inf);
     parameter real c_n1 = 0.15e-12 from (0:inf);
     parameter real tau_ea = 5e-9 from (0:inf);
+    parameter real supply = 0;
+    parameter real vin_nominal = 2.5;
+    parameter real c_n1_vin = 0 from [0:inf);
 
     // gate driver and its copy for the release sink
     parameter real driver_is = 1e-6 from (0:inf);
@@ -128,8 +131,9 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         I(vsns, vfb) <+ V(vsns, vfb) / r_top;
         I(vfb, vss) <+ V(vfb, vss) / r_bottom;
 
-        // error amplifier with slew limit, output swing and a lagging output in microamperes
-        error = V(vfb, vss) - V(vref, vss) - offset;
+        // error amplifier with its offset, supply coupling, slew limit, output swing and a
+        // lagging output in microamperes
+        error = V(vfb, vss) - V(vref, vss) - offset + supply * (V(vin, vss) - vin_nominal);
         drive = -gm * error;
         if (drive > 0)
             i_ea = i_up * tanh(drive / i_up);
@@ -142,6 +146,7 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         // microamperes of the amplifier, as its output devices do
         I(n1, vss) <+ 1e-3 * 0.01 * (softplus((V(n1, vss) - V(vin, vss)) / 0.01) - softplus(-V(n1, vss) / 0.01));
         I(n1, vss) <+ c_n1 * ddt(V(n1, vss));
+        I(vin, n1) <+ c_n1_vin * ddt(V(vin, n1));
 
         // compensation
         I(n1, nz) <+ V(n1, nz) / r_z;
@@ -178,7 +183,7 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         // dip path, lagging through an auxiliary node in microamperes
         // Each path's current closes with its output device's drain voltage, so that a path
         // never drives GATE or VOUT past a rail while VIN ramps.
-        ramp = bounded(-error - offset, dip_slope, dip_zone, dip_knee, dip_max, dip_sharpness)
+        ramp = bounded(V(vref, vss) - V(vfb, vss), dip_slope, dip_zone, dip_knee, dip_max, dip_sharpness)
             * exp(dip_lambda * (V(gate, vss) - dip_gate)) * (1 - exp(-softplus(V(gate, vss) / vt)));
         I(dip) <+ 1e-6 * (V(dip) - 1e6 * ramp);
         I(dip) <+ 1e-6 * dip_tau * ddt(V(dip));
@@ -187,13 +192,13 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         I(vin, nz) <+ dip_feed * i_dip;
 
         // release path
-        i_release = bounded(error + offset, release_slope, release_zone, release_knee, release_max, release_sharpness)
+        i_release = bounded(V(vfb, vref), release_slope, release_zone, release_knee, release_max, release_sharpness)
             * (1 - exp(-softplus(V(vin, gate) / vt)));
         I(vin, gate) <+ i_release;
         I(nz, vss) <+ release_feed * i_release;
 
         // release sink, capped by the copy of the driver's saturated current
-        ramp = bounded(error + offset, sink_slope, sink_zone, sink_knee, 1, sink_sharpness);
+        ramp = bounded(V(vfb, vref), sink_slope, sink_zone, sink_knee, 1, sink_sharpness);
         cap = sink_ratio * copy_ratio * i_forward + 1e-15;
         i_sink = ramp / pow(1 + pow(ramp / cap, sink_sharpness), 1 / sink_sharpness);
         I(vout, vss) <+ i_sink * (1 - exp(-softplus(V(vout, vss) / vt)));

@@ -148,6 +148,20 @@ def test_compensation_fit_refuses_an_inverted_amplifier():
         fit.fit_compensation(frequency, -n1, -nz, 36e-12)
 
 
+def test_supply_fit_recovers_coupling_and_capacitance():
+    frequency = np.logspace(1, 9, 161)
+    amplifier = {"gm": 13e-6, "r_out": 3e8, "r_z": 36e3, "c_n1": 0.13e-12, "tau": 5e-9}
+    feedback, _ = compensation_response(frequency, 13e-6, 3e8, 36e3, 36e-12, 0.13e-12, 5e-9)
+    s = 2j * np.pi * frequency
+    impedance = 1 / (1 / 3e8 + s * 0.13e-12 + 1 / (36e3 + 1 / (s * 36e-12)))
+    supply = -2e-4 * feedback + s * 5e-15 * impedance
+    coupling, capacitance = fit.fit_supply(frequency, supply, feedback, amplifier, 36e-12)
+    assert close(coupling, -2e-4)
+    assert close(capacitance, 5e-15, 0.05)
+    with pytest.raises(FitError, match="outside"):
+        fit.fit_supply(frequency, -2e-4 * feedback - s * 5e-15 * impedance, feedback, amplifier, 36e-12)
+
+
 def test_feed_fit_recovers_the_share_into_cz():
     time = np.linspace(0, 1e-6, 500)
     current = 100e-6 * time / 1e-6

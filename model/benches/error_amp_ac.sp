@@ -28,5 +28,11 @@ alter vsns ac = 0
 alter vgate ac = 1
 ac dec 10 100k 100meg
 write error_amp_gate.raw i(vgate)
+
+* supply response of the amplifier
+alter vgate ac = 0
+alter vin ac = 1
+ac dec 20 10 1g
+write error_amp_supply.raw v(xea.n1)
 .endc
 .end
