@@ -7,7 +7,7 @@
 The model follows the signal path of the regulator.
 
 - The divider is two resistors from VSNS to VFB and from VFB to VSS.
-- The error amplifier is a transconductance on VFB less VREF and its offset. Its output current is bounded by `i_up` and `i_down` through a tanh, lags by `tau_ea` and drives N1, which carries `r_out` and `c_n1` to VSS and Rz-Cz to VSS through NZ. N1 is held between VSS and VIN.
+- The error amplifier is a transconductance on VFB less VREF, its offset and its input-referred supply coupling (`supply` times VIN less `vin_nominal`). Its output current is bounded by `i_up` and `i_down` through a tanh, lags by `tau_ea` and drives N1, which carries `r_out` and `c_n1` to VSS, `c_n1_vin` to VIN, and Rz-Cz to VSS through NZ. N1 is held between VSS and VIN.
 - The gate driver is an EKV NMOS from GATE into a degeneration resistor `r_d`, with its gate on N1. Its saturated current, scaled by `copy_ratio`, is the copy that caps the release sink.
 - The gate diode is an EKV PMOS from VIN to GATE with its drain on its gate.
 - The pass array is an EKV PMOS from VIN to VOUT with mobility reduction, channel-length modulation and a drain factor (`pass_drain`) that places the triode knee, so it carries VIN = 1.8 V near dropout. Its gate charge against VIN rises from `c_gate` by `c_gate_rise` around `c_gate_vsg`, and `c_gd` and `c_sd` couple GATE and VIN to VOUT. With the diode these are the paths by which VIN reaches VOUT.
@@ -38,6 +38,7 @@ The model leaves out the soft start (VREF is used as it is), the bias and quiesc
 | `i_up`, `dip_feed` | `error_amp.sp`: the same downward ramps | Current through Rz once the amplifier is saturated; Cz dV(NZ)/dt less the current through Rz, against the dip current |
 | `i_down`, `release_feed` | `error_amp.sp`: VFB ramped from 5 mV below to 250 mV above VREF in 1 us | As for the dip path |
 | `gm`, `r_out`, `r_z`, `c_n1`, `tau_ea` | `error_amp_ac.sp`: AC at VSNS at the 1 mA balance, GATE held | N1 and NZ responses to VFB from 10 Hz to 50 MHz |
+| `supply`, `c_n1_vin`, `vin_nominal` | `error_amp_ac.sp`: AC at VIN at the same balance | N1's response to VIN over its response to VFB below 100 Hz; the rest from 1 to 30 MHz as a capacitance into N1's impedance; `vin_nominal` is the corner's VIN |
 | `sink_slope`, `sink_zone`, `sink_knee`, `sink_ratio`, `sink_sharpness` | `release_sink.sp`: bias and release sink, VFB swept above VREF with 0.25, 1, 4 and 16 uA drawn from COPY | Sink current against the error and the copy |
 | `dip_gate` | `core.sp` | GATE voltage of the 1 mA load, the reference of `dip_lambda` |
 
@@ -62,7 +63,7 @@ lines = model_lines(parameters)
 
 ## Agreement
 
-The table gives the undershoot of the 1 to 10 mA step at each corner's own VIN. The figures come from one `signoff sim -j 3 --out build/signoff/model_final signoff/macsel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, which runs `signoff sim signoff/macsel.toml model --corner X` for the five corners, three at a time, in 2 min 43 s of wall time. The transistors are the schematic blocks with Magic's extraction of the drawn core, fingers merged, and the model is fitted to the same netlist.
+The table gives the undershoot of the 1 to 10 mA step at each corner's own VIN. The figures come from one `signoff sim -j 3 --out build/signoff/model_final signoff/macsel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, which runs `signoff sim signoff/macsel.toml model --corner X` for the five corners, three at a time, in 1 min 59 s of wall time and 4 min 49 s of processor time. The transistors are the schematic blocks with Magic's extraction of the drawn core, fingers merged, and the model is fitted to the same netlist.
 
 | Corner | VIN | Transistors | Model | Error |
 |---|---|---|---|---|
@@ -72,8 +73,26 @@ The table gives the undershoot of the 1 to 10 mA step at each corner's own VIN. 
 | ff_cold | 3.3 V | 155.9 mV | 161.7 mV | +3.7 % |
 | ff_hot | 3.3 V | 200.0 mV | 200.1 mV | +0.0 % |
 
-The small-signal paths were compared by hand at ss_hot with VIN = 1.8 V and 20 mA, where the pass array nears the triode region, on an earlier fit whose only difference from this one was a release path that carried a little gain at rest. The stimulus of `benches/psrr.sp` gave 46.5 dB at 1 kHz and 9.3 dB at 10 MHz on the model against 43.6 dB and 5.5 dB on the transistors, because the model's pass has a slightly lower output conductance at the triode knee and the model leaves out the error amplifier's coupling from VIN. Treat the model's PSRR near dropout as a few decibels optimistic.
+The small-signal paths were compared by hand on the fitted models of that run: the stimulus of `benches/psrr.sp` (AC on VIN, 50 pF and a current load on VOUT) in a deck with the model and in one with the transistors, in the run folders of tt and ss_hot. The decks are not kept. VOUT over VIN, as PSRR in dB:
+
+| Corner and load | 1 kHz, model | 1 kHz, transistors | 100 kHz, model | 100 kHz, transistors | 10 MHz, model | 10 MHz, transistors |
+|---|---|---|---|---|---|---|
+| tt, 2.5 V, 20 mA | 58.1 | 59.4 | 20.9 | 22.3 | 10.0 | 6.6 |
+| ss_hot, 1.8 V, 1 mA | 61.3 | 60.2 | 25.2 | 23.8 | 21.2 | 20.6 |
+| ss_hot, 1.8 V, 20 mA | 46.5 | 43.6 | 10.7 | 8.3 | 8.8 | 5.5 |
+
+The model reads up to 3 dB high at VIN = 1.8 V and 20 mA, where the pass array sits at its triode knee and its output conductance changes steeply with VOUT, and 3 to 4 dB high at 10 MHz, near the loop's crossover. Treat its PSRR there as optimistic by that much.
 
 ## Planted fault
 
-`tests/faults/amplifier_bias_swap.patch` swaps PB and PCAS on the error amplifier's instance in `circuit/macsel.spice`. The blocks are unchanged, so the refitted model keeps its undershoot while the transistors' grows, and `model_undershoot` fails.
+`tests/faults/amplifier_bias_swap.patch` swaps PB and PCAS on the error amplifier's instance in `circuit/macsel.spice`. The blocks are unchanged, so the refitted model keeps its undershoot while the transistors' grows. The patch was applied to a copy of the project and the bench run there with `signoff sim -j 3 --out build/signoff/fault signoff/macsel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`:
+
+| Corner | Transistors | Model | Error |
+|---|---|---|---|
+| tt | 324.1 mV | 216.3 mV | -33.3 % |
+| ss_hot | 538.8 mV | 320.6 mV | -40.5 % |
+| ss_cold | 303.1 mV | 266.9 mV | -12.0 % |
+| ff_cold | 269.1 mV | 161.7 mV | -39.9 % |
+| ff_hot | 347.9 mV | 200.1 mV | -42.5 % |
+
+`model_undershoot` fails at four corners. `signoff run signoff/macsel.toml --only faults` first runs every row of the clean project on one core. That run was stopped before it finished, and the figures above come from the copy.
