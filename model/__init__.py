@@ -1,0 +1,1 @@
+# MACSEL macromodel package
