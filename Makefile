@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps gmid test sim layout extracted core-plot check plots clean
+.PHONY: deps gmid test sim layout extracted core-plot check plots records psrr-record profile-record plot-deps clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -35,6 +35,25 @@ check: test extracted
 plots: deps
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
 	$(PYTHON) scripts/plots.py
+
+# records on the model, kept out of CI; failed runs are recorded too
+RECORDS := records/macsel_records.toml
+PSRR_RECORD := signoff sim -j 2 $(RECORDS) psrr_record --corner tt,ss_hot --at vdd=1.8,3.3
+PROFILE_RECORD := signoff sim -j 2 $(RECORDS) profile_record --corner tt --at vdd=1.8,3.3
+RECORD_PAGE := $(PYTHON) scripts/records.py --command "$(PSRR_RECORD)" --command "$(PROFILE_RECORD)"
+
+plot-deps: deps
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
+
+psrr-record: plot-deps extracted
+	$(PSRR_RECORD); status=$$?; $(RECORD_PAGE) || exit 1; exit $$status
+
+profile-record: plot-deps extracted
+	$(PROFILE_RECORD); status=$$?; $(RECORD_PAGE) || exit 1; exit $$status
+
+records: plot-deps extracted
+	$(PSRR_RECORD); psrr=$$?; $(PROFILE_RECORD); profile=$$?; \
+	$(RECORD_PAGE) || exit 1; test $$psrr -eq 0 && test $$profile -eq 0
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+# MACSEL records on the model

@@ -81,6 +81,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, net
 | `make sim` | Runs the function bench at the typical corner: power-up, then 0.1, 2, 20, 2 and 0.1 mA plateaus, printing the VOUT and monitor errors |
 | `make layout` | Draws the core with `layout/core.py` into `build/gds/core.gds` |
 | `make extracted` | Extracts the drawn core with `signoff extract` and merges its parallel fingers into `build/extracted/core_merged.spice` (`scripts/merge_core.py`) |
+| `make records` | Runs the records that are too long for CI on the Verilog-A model (PSRR from 10 Hz to 10 MHz, a load profile of 3.5 ms), each against the transistors at a few points, and writes `doc/records.md`; `make psrr-record` and `make profile-record` run one each |
 | `make check` | Runs the test command `python3 -m pytest -q tests`, builds the layout and its merged extraction, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 Every target installs the Python packages of `requirements.txt` first. `make gmid` builds the gm/ID tables used for sizing (see `doc/gmid.md`), and `python3 scripts/results_table.py --readme README.md` rewrites the results table above from the last runs of both configurations. CI runs `.ci/run`, which does what `make check` does. A whole run took about 22 minutes of wall time on 8 cores, 18 of them in `signoff run signoff/macsel.toml`, whose longest single run is the fullrange bench at ff_cold and VIN = 3.3 V, where the limit cycle keeps the time step short.
@@ -95,6 +96,7 @@ The crossed corners (slow transistors with fast passives and the reverse, fast a
 | `layout/` | The gdstk script of the core and its bus-drop calculation (`core.md`) |
 | `benches/` | ngspice decks, one per figure group |
 | `measure/` | Raw-file reader and the extractors the benches' post scripts run |
+| `records/` | The records on the model, their configuration `macsel_records.toml` and the load profile |
 | `signoff/` | The locked limits, the configurations and the list of open items |
 | `corners/` | Configurations of the crossed corners, kept out of CI |
 | `doc/` | Design review, design-failure notes, attempts on missed limits, gm/ID tables, crossed corners |
