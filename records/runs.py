@@ -7,6 +7,7 @@ from measure.raw import MeasureError
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 ERROR = re.compile(r"^[\w.]+: error: (.*)$")
+DONE = re.compile(r"^[\w.]+:\s+(\d+) s: done$")
 FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)$")
 
 
@@ -21,7 +22,7 @@ class Run:
             raise MeasureError(f"{self.folder}: not a run folder of the form CORNER_vdd_VIN")
         self.corner = match["corner"]
         self.vdd = float(match["vdd"])
-        self.figures, self.error = read_log(self.folder / "command.log")
+        self.figures, self.error, self.seconds = read_log(self.folder / "command.log")
 
     @property
     def failed(self):
@@ -37,17 +38,25 @@ class Run:
 
 
 def read_log(path):
-    """({name: [values]}, error) of a record's command.log; error is None for a run that passed."""
+    """({name: [values]}, error, seconds) of a record's command.log.
+
+    ERROR is None for a run that passed, and SECONDS is None where the run
+    did not log its end.
+    """
     path = Path(path)
     if not path.is_file():
-        return {}, f"{path.name} is missing, so the record did not run to its end"
+        return {}, f"{path.name} is missing, so the record did not run to its end", None
     figures = {}
-    error = None
+    error = seconds = None
     lines = path.read_text(errors="replace").splitlines()
     for line in lines:
         failed = ERROR.match(line.strip())
         if failed:
             error = failed[1]
+            continue
+        done = DONE.match(line.strip())
+        if done:
+            seconds = int(done[1])
             continue
         match = FIGURE.match(line.strip())
         if not match:
@@ -62,7 +71,7 @@ def read_log(path):
         error = "the record printed no figure" + (f"; its log ends with: {last[0]}" if last else "")
     if error is not None:
         figures = {}
-    return figures, error
+    return figures, error, seconds
 
 
 def find_runs(root, config, bench):
@@ -70,4 +79,5 @@ def find_runs(root, config, bench):
     folder = Path(root) / f"{config}.sim.{bench}" / "spec" / bench
     if not folder.is_dir():
         return []
-    return [Run(bench, path) for path in sorted(folder.iterdir()) if path.is_dir()]
+    runs = [Run(bench, path) for path in folder.iterdir() if path.is_dir()]
+    return sorted(runs, key=lambda run: (run.corner != "tt", run.corner, run.vdd))

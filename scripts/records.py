@@ -144,14 +144,15 @@ def profile_tables(runs):
 
 
 def run_table(groups):
-    lines = ["| Record | Corner | VIN | Run folder | Result |", "|---|---|---|---|---|"]
-    for bench, runs, _ in groups:
+    lines = ["| Record | Corner | VIN | Run folder | Result | Time |", "|---|---|---|---|---|---|"]
+    for bench, runs in groups:
         if not runs:
-            lines.append(f"| {bench} | | | | not run |")
+            lines.append(f"| {bench} | | | | not run | |")
         for run in runs:
             result = f"failed: {run.error}" if run.failed else "passed"
             folder = run.folder.relative_to(ROOT) if run.folder.is_relative_to(ROOT) else run.folder
-            lines.append(f"| {bench} | {run.corner} | {run.vdd:g} V | `{folder}` | {result} |")
+            time = f"{run.seconds} s" if run.seconds is not None else ""
+            lines.append(f"| {bench} | {run.corner} | {run.vdd:g} V | `{folder}` | {result} | {time} |")
     return lines
 
 
@@ -249,7 +250,7 @@ def page(psrr_runs, profile_runs, commands):
         "## Load profile",
         "",
         "The profile is the load of a rail that a power-management chip supplies: idle at 0.1 mA, bursts to 20 mA and 5 mA, a train of pulses between 2 and 10 mA, and quiet gaps. "
-        f"Every edge takes {micro(load.EDGE)}, and the profile ends at {micro(load.STOP)}. It is a fixed PWL, written by `records/load.py`, in the testbench of `benches/step.sp`.",
+        f"Every edge takes {micro(load.EDGE)}, and the profile ends at {load.STOP * 1e3:g} ms. It is a fixed PWL, written by `records/load.py`, in the testbench of `benches/step.sp`.",
         "",
         *profile_rows(),
         "",
@@ -262,11 +263,11 @@ def page(psrr_runs, profile_runs, commands):
         "",
         "## Runs",
         "",
-        "The figures above come from these runs, made by the commands below.",
+        "The figures above come from these runs, made by the commands below. Time is the wall time of the record's own command, from its start to its figures.",
         "",
         *[f"    {command}" for command in commands],
         "",
-        *run_table([("psrr_record", psrr_runs, None), ("profile_record", profile_runs, None)]),
+        *run_table([("psrr_record", psrr_runs), ("profile_record", profile_runs)]),
         "",
     ]
     return "\n".join(lines)

@@ -75,7 +75,7 @@ def test_figures_of_a_passed_run(tmp_path):
         "records.psrr:  3 s: simulating\nmodel_psrr_1k_db = 48.5\nimon_ua = 0.4\nimon_ua = 80\nrecords.psrr:  9 s: done\n",
     )
     run = Run("psrr_record", folder)
-    assert (run.corner, run.vdd, run.failed) == ("ss_hot", 1.8, False)
+    assert (run.corner, run.vdd, run.failed, run.seconds) == ("ss_hot", 1.8, False, 9)
     assert run.figure("model_psrr_1k_db") == 48.5
     assert run.figures["imon_ua"] == [0.4, 80.0]
     with pytest.raises(MeasureError):
@@ -85,8 +85,8 @@ def test_figures_of_a_passed_run(tmp_path):
 
 
 def test_failed_runs_carry_their_reason(tmp_path):
-    figures, error = read_log(tmp_path / "command.log")
-    assert figures == {} and "missing" in error
+    figures, error, seconds = read_log(tmp_path / "command.log")
+    assert figures == {} and "missing" in error and seconds is None
     folder = write_run(tmp_path, "tt_vdd_3.3", "x_db = 1\nrecords.profile: error: ngspice failed on a.sp\n")
     run = Run("profile_record", folder)
     assert run.failed and run.error == "ngspice failed on a.sp" and run.figures == {}
@@ -107,8 +107,8 @@ def test_runs_are_found_by_config_and_bench(tmp_path):
     assert find_runs(tmp_path, "macsel_records", "psrr_record") == []
     bench = tmp_path / "macsel_records.sim.psrr_record" / "spec" / "psrr_record"
     bench.mkdir(parents=True)
-    for name in ("tt_vdd_3.3", "tt_vdd_1.8"):
+    for name in ("ss_hot_vdd_1.8", "tt_vdd_3.3", "tt_vdd_1.8"):
         (bench / name).mkdir()
         (bench / name / "command.log").write_text("a_db = 1\n")
     runs = find_runs(tmp_path, "macsel_records", "psrr_record")
-    assert [run.vdd for run in runs] == [1.8, 3.3]
+    assert [(run.corner, run.vdd) for run in runs] == [("tt", 1.8), ("tt", 3.3), ("ss_hot", 1.8)]
