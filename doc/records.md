@@ -89,9 +89,9 @@ The figures above come from these runs, made by the commands below. Time is the 
 
 | Record | Corner | VIN | Run folder | Result | Time |
 |---|---|---|---|---|---|
-| psrr_record | tt | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_1.8` | passed | 42 s |
-| psrr_record | tt | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_3.3` | passed | 47 s |
-| psrr_record | ss_hot | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_1.8` | passed | 41 s |
-| psrr_record | ss_hot | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_3.3` | passed | 44 s |
-| profile_record | tt | 1.8 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_1.8` | passed | 135 s |
-| profile_record | tt | 3.3 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_3.3` | passed | 142 s |
+| psrr_record | tt | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_1.8` | passed | 61 s |
+| psrr_record | tt | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_3.3` | passed | 71 s |
+| psrr_record | ss_hot | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_1.8` | passed | 47 s |
+| psrr_record | ss_hot | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_3.3` | passed | 57 s |
+| profile_record | tt | 1.8 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_1.8` | passed | 98 s |
+| profile_record | tt | 3.3 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_3.3` | passed | 110 s |
