@@ -12,27 +12,27 @@ PSRR is taken at 20 mA in the testbench of `benches/psrr.sp`, as the supply ripp
 
 | Corner | VIN | Frequency | Model | Transistors | Model less transistors |
 |---|---|---|---|---|---|
-| tt | 1.8 V | 1 kHz | 56.0 dB | 50.7 dB | 5.4 dB |
-| tt | 1.8 V | 100 kHz | 17.6 dB | 13.7 dB | 4.0 dB |
-| tt | 1.8 V | 10 MHz | 9.1 dB | 5.2 dB | 3.9 dB |
-| tt | 3.3 V | 1 kHz | 64.5 dB | 59.6 dB | 5.0 dB |
-| tt | 3.3 V | 100 kHz | 25.8 dB | 24.0 dB | 1.8 dB |
-| tt | 3.3 V | 10 MHz | 10.5 dB | 6.7 dB | 3.7 dB |
-| ss_hot | 1.8 V | 1 kHz | 51.2 dB | 43.6 dB | 7.6 dB |
-| ss_hot | 1.8 V | 100 kHz | 13.9 dB | 8.3 dB | 5.6 dB |
-| ss_hot | 1.8 V | 10 MHz | 10.0 dB | 5.5 dB | 4.5 dB |
-| ss_hot | 3.3 V | 1 kHz | 60.3 dB | 57.4 dB | 2.9 dB |
-| ss_hot | 3.3 V | 100 kHz | 22.5 dB | 22.1 dB | 0.4 dB |
-| ss_hot | 3.3 V | 10 MHz | 11.6 dB | 8.6 dB | 3.0 dB |
+| tt | 1.8 V | 1 kHz | 52.7 dB | 50.7 dB | 2.1 dB |
+| tt | 1.8 V | 100 kHz | 15.5 dB | 13.7 dB | 1.8 dB |
+| tt | 1.8 V | 10 MHz | 8.8 dB | 5.2 dB | 3.6 dB |
+| tt | 3.3 V | 1 kHz | 59.3 dB | 59.6 dB | -0.3 dB |
+| tt | 3.3 V | 100 kHz | 23.6 dB | 24.0 dB | -0.4 dB |
+| tt | 3.3 V | 10 MHz | 10.2 dB | 6.7 dB | 3.5 dB |
+| ss_hot | 1.8 V | 1 kHz | 46.5 dB | 43.6 dB | 2.8 dB |
+| ss_hot | 1.8 V | 100 kHz | 10.7 dB | 8.3 dB | 2.4 dB |
+| ss_hot | 1.8 V | 10 MHz | 8.8 dB | 5.5 dB | 3.3 dB |
+| ss_hot | 3.3 V | 1 kHz | 56.8 dB | 57.4 dB | -0.6 dB |
+| ss_hot | 3.3 V | 100 kHz | 21.3 dB | 22.1 dB | -0.7 dB |
+| ss_hot | 3.3 V | 10 MHz | 11.7 dB | 8.6 dB | 3.1 dB |
 
 Over the whole sweep the model gives:
 
 | Corner | VIN | PSRR at 10 Hz | Lowest PSRR | At |
 |---|---|---|---|---|
-| tt | 1.8 V | 90.4 dB | 9.0 dB | 8.91 MHz |
-| tt | 3.3 V | 96.7 dB | 10.5 dB | 10 MHz |
-| ss_hot | 1.8 V | 87.1 dB | 9.1 dB | 6.31 MHz |
-| ss_hot | 3.3 V | 95.8 dB | 11.4 dB | 8.91 MHz |
+| tt | 1.8 V | 66.7 dB | 8.6 dB | 7.94 MHz |
+| tt | 3.3 V | 63.5 dB | 10.2 dB | 10 MHz |
+| ss_hot | 1.8 V | 66.2 dB | 7.6 dB | 5.62 MHz |
+| ss_hot | 3.3 V | 62.5 dB | 11.3 dB | 7.94 MHz |
 
 ![PSRR of the model with the transistor points](plots/psrr_model.png)
 
@@ -57,26 +57,26 @@ The model runs the whole profile. The transistors run the window from 280 us to 
 
 | Corner | VIN | Largest VOUT difference | At | RMS VOUT difference | Undershoot, model | Undershoot, transistors | Overshoot, model | Overshoot, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 V | -76.7 mV | 400.1 us | 8.1 mV | 406 mV | 408 mV | 508 mV | 465 mV |
-| tt | 3.3 V | -93.3 mV | 400.1 us | 11.2 mV | 336 mV | 346 mV | 454 mV | 433 mV |
+| tt | 1.8 V | -71.3 mV | 400.1 us | 2.9 mV | 416 mV | 408 mV | 502 mV | 465 mV |
+| tt | 3.3 V | -83.3 mV | 400.1 us | 3.5 mV | 358 mV | 346 mV | 454 mV | 433 mV |
 
 IMON is compared as its mean over the last 10 us before each edge of the window and before its end.
 
 | Corner | VIN | Span | Load | IMON, model | IMON, transistors | Model less transistors |
 |---|---|---|---|---|---|---|
-| tt | 1.8 V | 290 to 300 us | 0.1 mA | 0.462 uA | 0.467 uA | -1.10 % |
+| tt | 1.8 V | 290 to 300 us | 0.1 mA | 0.462 uA | 0.467 uA | -1.02 % |
 | tt | 1.8 V | 390 to 400 us | 20 mA | 79.9 uA | 79.6 uA | +0.42 % |
-| tt | 1.8 V | 450 to 460 us | 0.1 mA | 0.462 uA | 0.467 uA | -1.10 % |
-| tt | 3.3 V | 290 to 300 us | 0.1 mA | 0.462 uA | 0.468 uA | -1.35 % |
-| tt | 3.3 V | 390 to 400 us | 20 mA | 80 uA | 79.6 uA | +0.45 % |
-| tt | 3.3 V | 450 to 460 us | 0.1 mA | 0.462 uA | 0.468 uA | -1.35 % |
+| tt | 1.8 V | 450 to 460 us | 0.1 mA | 0.462 uA | 0.467 uA | -1.02 % |
+| tt | 3.3 V | 290 to 300 us | 0.1 mA | 0.462 uA | 0.468 uA | -1.25 % |
+| tt | 3.3 V | 390 to 400 us | 20 mA | 80 uA | 79.6 uA | +0.46 % |
+| tt | 3.3 V | 450 to 460 us | 0.1 mA | 0.462 uA | 0.468 uA | -1.25 % |
 
 Over the whole profile the model gives the following. The VOUT error is the mean over the last 10 us of each plateau against 1.2 V, and the monitor error is IMON times 250 over the load, less one, on the plateaus of 2 mA and more.
 
 | Corner | VIN | Lowest VOUT | Highest VOUT | Worst settled VOUT error | Worst monitor error |
 |---|---|---|---|---|---|
-| tt | 1.8 V | 0.787 V | 1.701 V | 0.57 % | +0.61 % |
-| tt | 3.3 V | 0.855 V | 1.644 V | 0.77 % | +0.70 % |
+| tt | 1.8 V | 0.784 V | 1.702 V | 0.04 % | +0.61 % |
+| tt | 3.3 V | 0.842 V | 1.654 V | 0.04 % | +0.70 % |
 
 ![Load profile on the model, and the window on both](plots/profile.png)
 
@@ -89,9 +89,9 @@ The figures above come from these runs, made by the commands below. Time is the 
 
 | Record | Corner | VIN | Run folder | Result | Time |
 |---|---|---|---|---|---|
-| psrr_record | tt | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_1.8` | passed | 61 s |
-| psrr_record | tt | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_3.3` | passed | 71 s |
-| psrr_record | ss_hot | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_1.8` | passed | 47 s |
-| psrr_record | ss_hot | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_3.3` | passed | 57 s |
-| profile_record | tt | 1.8 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_1.8` | passed | 98 s |
-| profile_record | tt | 3.3 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_3.3` | passed | 110 s |
+| psrr_record | tt | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_1.8` | passed | 73 s |
+| psrr_record | tt | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_3.3` | passed | 82 s |
+| psrr_record | ss_hot | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_1.8` | passed | 52 s |
+| psrr_record | ss_hot | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_3.3` | passed | 63 s |
+| profile_record | tt | 1.8 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_1.8` | passed | 143 s |
+| profile_record | tt | 3.3 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_3.3` | passed | 156 s |
