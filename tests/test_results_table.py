@@ -90,3 +90,34 @@ def test_datasheet_block_needs_its_own_markers(tmp_path):
     text = f"{results_table.BEGIN}\nold\n{results_table.END}\n"
     with pytest.raises(results_table.TableError):
         results_table.replace_block(text, "new", results_table.SHEET_BEGIN, results_table.SHEET_END)
+
+
+def write_model_runs(folder, errors):
+    for corner, error in errors.items():
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text(
+            f"model.bench: step\ntransistor_undershoot_mv = 200\nmodel_undershoot_mv = {200 * (1 + error / 100)}\n"
+            f"undershoot_error_pct = {error}\n")
+
+
+def test_model_table_reads_each_corner(tmp_path):
+    write_model_runs(tmp_path, {"tt": 2.5, "ss_hot": -12.0})
+    lines = results_table.model_table(tmp_path, ["tt", "ss_hot"]).splitlines()
+    assert lines[2] == "| tt | 200.0 mV | 205.0 mV | +2.5 % |"
+    assert lines[3] == "| ss_hot | 200.0 mV | 176.0 mV | -12.0 % |"
+
+
+def test_model_table_fails_on_a_missing_corner_or_figure(tmp_path):
+    write_model_runs(tmp_path, {"tt": 2.5})
+    with pytest.raises(results_table.TableError, match="ss_hot"):
+        results_table.model_table(tmp_path, ["tt", "ss_hot"])
+    (tmp_path / "tt" / "command.log").write_text("undershoot_error_pct = 2.5\n")
+    with pytest.raises(results_table.TableError, match="no transistor_undershoot_mv"):
+        results_table.model_table(tmp_path, ["tt"])
+
+
+def test_model_table_fails_on_a_garbled_figure(tmp_path):
+    write_model_runs(tmp_path, {"tt": 2.5})
+    (tmp_path / "tt" / "command.log").write_text("transistor_undershoot_mv = nope\n")
+    with pytest.raises(results_table.TableError, match="not a number"):
+        results_table.model_table(tmp_path, ["tt"])
