@@ -43,7 +43,7 @@ The table lists every row of `signoff/macsel.limits.toml` and the project's own 
 | sense_phase_margin | at least 45 deg | 85.51 deg | ff_cold iload=2m vdd=3.3 | extracted, fingers merged | met |
 | startup_overshoot | at most 1.3 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
 | startup_settled | 1.164 to 1.236 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
-| model_undershoot | -20 to 20 % | | | extracted, fingers merged | not measured |
+| model_undershoot | -20 to 20 % | 3.782 % | ss_cold | extracted, fingers merged | met |
 | overshoot | at most 250 mV | 350.4 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
 | sense_phase_margin_light | at least 45 deg | 80.55 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
 | range_undershoot | at most 250 mV | 1154 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
