@@ -69,19 +69,23 @@ def limit_text(spec):
 HEADER = ["| Row | Limit | Worst | Where | Core | Status |", "|---|---|---|---|---|---|"]
 
 
+def judged(spec, values):
+    """Name, limit, unit, the worst (value, where) and the status of one row, or None for the worst."""
+    low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+    name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+    found = values.get(spec["name"])
+    if not found:
+        return name, f"{limit_text(spec)} {unit}", unit, None, "not measured"
+    met = all((low is None or v >= low) and (high is None or v <= high) for v, _ in found)
+    return name, f"{limit_text(spec)} {unit}", unit, worst_two_sided(found, low, high), "met" if met else "missed"
+
+
 def table(rows, values, core="schematic", header=True):
     lines = list(HEADER) if header else []
     for spec in rows:
-        low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
-        found = values.get(spec["name"])
-        kind = " (stretch)" if spec.get("stretch") else ""
-        if not found:
-            lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} {unit} | | | {core} | not measured |")
-            continue
-        value, where = worst_two_sided(found, low, high)
-        met = all((low is None or v >= low) and (high is None or v <= high) for v, _ in found)
-        lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} {unit} | {value:.4g} {unit} | {where} | "
-                     f"{core} | {'met' if met else 'missed'} |")
+        name, limit, unit, worst, status = judged(spec, values)
+        value, where = (f"{worst[0]:.4g} {unit}", worst[1]) if worst else ("", "")
+        lines.append(f"| {name} | {limit} | {value} | {where} | {core} | {status} |")
     return "\n".join(lines)
 
 
@@ -107,17 +111,10 @@ def typical_text(found, unit):
 def sheet_table(rows, values, core="schematic", header=True):
     lines = list(SHEET_HEADER) if header else []
     for spec in rows:
-        low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
-        found = values.get(spec["name"])
-        kind = " (stretch)" if spec.get("stretch") else ""
-        source = source_text(spec, core)
-        if not found:
-            lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} {unit} | | | | {source} | not measured |")
-            continue
-        value, where = worst_two_sided(found, low, high)
-        met = all((low is None or v >= low) and (high is None or v <= high) for v, _ in found)
-        lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} {unit} | {typical_text(found, unit)} | "
-                     f"{value:.4g} {unit} | {where} | {source} | {'met' if met else 'missed'} |")
+        name, limit, unit, worst, status = judged(spec, values)
+        value, where = (f"{worst[0]:.4g} {unit}", worst[1]) if worst else ("", "")
+        typical = typical_text(values.get(spec["name"], []), unit)
+        lines.append(f"| {name} | {limit} | {typical} | {value} | {where} | {source_text(spec, core)} | {status} |")
     return "\n".join(lines)
 
 
