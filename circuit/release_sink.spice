@@ -17,24 +17,24 @@ XMP SX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * comparator and dead zone
 * four followers wide, rests at 0.5 uA
 XMC SD VREFS SS SS sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 1.3 times the rest current: the dead zone, 0.26 n Vt on VFB, must stay under the
-* 36 mV that VOUT may be above 1.2 V 50 us after a release
-XMK SD NB VSS VSS sg13_hv_nmos w=1.9u l=2u as=0.646p ad=0.646p ps=4.48u pd=4.48u
-* long diode, 1/2000 of the switch in W/L, so a microampere above the dead zone opens it
+* 1.5 times the rest current: the dead zone, 0.41 n Vt on VFB, must exceed the offsets
+* of the follower and the amplifier, so that the sink draws nothing at rest
+XMK SD NB VSS VSS sg13_hv_nmos w=2.19u l=2u as=0.7446p ad=0.7446p ps=5.06u pd=5.06u
+* long diode, 1/8500 of the switch in W/L, so a microampere above the dead zone opens it
 XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sink
-* switch from VOUT, wide enough for about 2 mA with SD near 1 V
-XMO VOUT SD SY VSS sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
-* cap at 40 times the driver current
-XMCAP SY CAPG VSS VSS sg13_hv_nmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* switch from VOUT, wide enough for about 5 mA with SD near 1 V
+XMO VOUT SD SY VSS sg13_hv_nmos w=640u l=0.5u ng=64 as=133.6p ad=121.6p ps=746.72u pd=664.32u
+* cap at 160 times the driver current
+XMCAP SY CAPG VSS VSS sg13_hv_nmos w=800u l=1u ng=80 as=164p ad=152p ps=912.8u pd=830.4u
 
 * driver-current copy
 * diode for the copy from the error amplifier
 XMCP COPY COPY VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * mirror into the cap's diode
 XMCQ CAPG COPY VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 1/400 of XMCAP
+* 1/1600 of XMCAP
 XMCN CAPG CAPG VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends release_sink

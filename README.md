@@ -15,7 +15,7 @@ VREF -[10k]-+--[soft start]--+ VREFS                VIN -----+-------------+----
 [bias: beta multiplier, start-up, cascode biases] feeds every block
 ```
 
-The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths compare VFB with the soft-started reference VREFS through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz. A release sink pulls VOUT down after a load release, capped at 40 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
+The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths compare VFB with the soft-started reference VREFS through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
 
 ## Results
 

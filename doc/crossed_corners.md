@@ -36,7 +36,7 @@ The table gives the worst value of each row at each crossed corner, over its sup
 | sense_phase_margin (deg) | 85.7 | 85.8 | 86.7 | 86.8 | 85.6 | 86.8 | 86.2 | 86.3 |
 | sense_phase_margin_light (deg) | 82.3 | 80.7 | 84.3 | 83.2 | 80.6 | 84.5 | 83.5 | 82.1 |
 | undershoot (mV) | 197 | 238 | 234 | **292** | 225 | **257** | 221 | **260** |
-| overshoot (mV) | 220 | **283** | **272** | **341** | **276** | **278** | 247 | **308** |
+| overshoot (mV) | 143 | 167 | 150 | 185 | 158 | 160 | 150 | 172 |
 | psrr_1k (dB) | 54.0 | 49.0 | 51.2 | 46.4 | 51.2 | 48.8 | 53.1 | 47.1 |
 | psrr_100k, stretch (dB) | **16.2** | **11.6** | **14.9** | **10.8** | **13.7** | **12.6** | **16.0** | **10.6** |
 | monitor_gain (%) | +1.22 | +1.37 | +1.02 | +1.24 | +1.47 | +0.98 | +1.11 | +1.27 |
@@ -44,7 +44,7 @@ The table gives the worst value of each row at each crossed corner, over its sup
 | startup_settled (V) | 1.200 to 1.201 | 1.200 to 1.201 | 1.200 to 1.201 | 1.200 to 1.201 | 1.200 to 1.201 | 1.200 to 1.201 | 1.200 to 1.201 | 1.200 to 1.201 |
 | core_ratio (%) | -0.04 | +0.03 | -0.04 | +0.03 | +0.03 | -0.04 | -0.04 | -0.03 |
 
-Values in bold miss their limit. Every block works at every crossed corner. The misses are the transient rows that already miss at the locked corners and stand in `signoff/pending` (undershoot and overshoot), and the stretch row psrr_100k. The worst crossed undershoot, 292 mV at ff_wcs_hot and VIN = 1.8 V, lies below the 319 mV of ss_hot, and the worst crossed overshoot, 341 mV at the same point, below the 350 mV of ss_hot. The fullrange bench, function bench and the mismatch run were not run at the crossed corners.
+Values in bold miss their limit. Every block works at every crossed corner. The misses are the undershoot row, which already misses at the locked corners and stands in `signoff/pending`, and the stretch row psrr_100k. The worst crossed undershoot, 292 mV at ff_wcs_hot and VIN = 1.8 V, lies below the 319 mV of ss_hot. The overshoot row was run again after the release sink was widened (attempt 23 of doc/attempts/overshoot.md), with `signoff sim corners/macsel_crossed.toml step --corner $C --samples 0`, and its worst is 185 mV at ff_wcs_hot and VIN = 1.8 V. That run gave the undershoot row's figures unchanged. Every other row comes from the commit before that change. The fullrange bench, function bench and the mismatch run were not run at the crossed corners.
 
 ## Operating point at ss_bcs_cold
 

@@ -42,7 +42,7 @@ You tie VSNS to VOUT at the load. The monitor reads the current that leaves VOUT
 
 The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver, which is loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load and the gate pole moves with it. A resistive divider in rppd feeds half of VOUT back as VFB. The reference is soft-started through 1 MOhm and 20 pF, and a reset empties that capacitor until the bias is up, so VOUT rises over about 20 us at power-up.
 
-Two transient paths compare VFB with the soft-started reference through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz so that the amplifier catches up. A release sink pulls VOUT down after a load release, capped at 40 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they add no small-signal gain and little ground current.
+Two transient paths compare VFB with the soft-started reference through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz so that the amplifier catches up. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they add no small-signal gain and little ground current.
 
 The monitor is the replica current detector of Class-G PA supply modulators (Qing Liu, *Study on Wideband Voltage Controlled Oscillator and High Efficiency Power Amplifier ICs for Wireless Communications*, Waseda University, 2012, section 4.3.3). A sense PMOS of two unit fingers shares the gate of the 500-finger pass array, and a five-transistor OTA forces the sense drain (SD) to VOUT through a series PMOS (M4), so channel-length modulation and triode operation near dropout drop out of the ratio. The sense current then folds through an NMOS mirror with a cascoded output and a PMOS cascode mirror to IMON.
 

@@ -25,9 +25,9 @@ Attempts 4 to 11 were simulated on the schematic in hand-run ngspice decks with 
 | 8 | Mirror gain 10, 5 kOhm, sink switch 80 um, cap 40 times the driver current | 243, 242 and 244 mV at tt, ss_cold (1.8 V) and ff_hot (3.3 V) | 404, 399 and 425 mV at the same points |
 | 9 | Attempt 8 with the dip path of undershoot attempt 10 | ss_hot 329 and 305 mV, ff_hot 262 mV at 1.8 V, ff_cold at 3.3 V ringing (803 mV) | 404 to 577 mV at 1.8 V; at 3.3 V 1787 mV (tt) and 2087 mV (ss_cold), with VOUT swinging between 0 V and VIN |
 | 10 | Release path biased from the gate diode's current (undershoot attempt 11) | 292 mV at tt (1.8 V), 329 mV at ss_hot (1.8 V), 266 mV at ff_cold (3.3 V) | not run |
-| 11 | 10 kOhm in the release path, sink switch 160 um, dead zones 1.25 times the rest current (the design) | see below | see below |
+| 11 | 10 kOhm in the release path, sink switch 160 um, dead zones 1.25 times the rest current | see below | see below |
 
-Attempt 11 is the design. The figures of its signoff runs are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
+Attempt 11 kept this release path, which is still the design, and attempt 19 below changed its sink. The figures of the signoff runs of attempt 11 are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
 
 | Corner | 10 to 1 mA, 1.8 V | 10 to 1 mA, 3.3 V | 20 to 0.1 mA, 1.8 V | 20 to 0.1 mA, 3.3 V |
 |---|---|---|---|---|
@@ -40,3 +40,47 @@ Attempt 11 is the design. The figures of its signoff runs are in the table below
 After every edge of the full-range profile VOUT is back within 1.164 to 1.236 V 50 us later, and it settles at 0.1 mA with a few microvolts of ripple, except at ff_cold and VIN = 3.3 V. There the dip path's ringing on the step to 20 mA grows into a limit cycle between 0.10 V and 2.01 V that lasts the whole 20 mA plateau (doc/failures/light_load_dip.md).
 
 Softening the release path removed the oscillations of the release path that attempt 9 showed at 3.3 V, at the price of 20 to 40 mV more overshoot at the points that had not rung. Current sourced into GATE takes it away from the gate diode, so the gate pole falls while the release path acts, and a path strong enough for 250 mV at ss_hot rings at ff_cold. The sink is limited by its own detector rather than by its cap: at ss_hot the comparator of a follower biased at 0.12 uA needs about 150 mV on VFB to deliver a few microamperes. The next form to try gives the release path a slope that follows the gate diode's current (attempt 10 showed it stays damped) while keeping the followers' bias fixed, and drives the sink's switch through a PMOS mirror so that its gate is not limited to the comparator's drain headroom.
+
+## A wider sink switch with a higher cap
+
+At ss_hot and VIN = 1.8 V the sink of attempt 11 reached only 1.5 mA on the 10 to 1 mA release, although its cap allowed 4 mA. Its gate SD stopped near 1.2 V at the comparator's drain headroom, and its source SY rose by 0.2 V because the cap device was in triode at that current, so the switch was left with about 1.0 V of gate drive. Attempts 12 to 20 kept the detector and the release path of attempt 11 and changed only the switch XMO and the cap device XMCAP (and in some the cap's diode XMCN) in `circuit/release_sink.spice`.
+
+Attempts 12 to 20 were simulated in hand-run copies of the decks that `signoff sim signoff/macsel.toml step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` writes, so with the extracted core (fingers merged) and every other block on the schematic. Each copy took the changed release sink and saved the sink's current; the fullrange figures used the same copy with the stimulus and length of `benches/fullrange.sp`. Overshoot is the peak after the release less VOUT 1 us before it. Those decks are not kept.
+
+| Attempt | Switch XMO | Cap | 10 to 1 mA, ss_hot, 1.8 V | Other points | Sink peak at ss_hot, 1.8 V |
+|---|---|---|---|---|---|
+| 12 | 320 um | 40 times, XMCAP 400 um on a 1 um diode | 338 mV | not run | 2.1 mA |
+| 13 | 480 um | 40 times, XMCAP 600 um on a 1.5 um diode | 330 mV | not run | 2.4 mA |
+| 14 | 320 um | 80 times, XMCAP 400 um on a 0.5 um diode | 287 mV | not run | 3.0 mA |
+| 15 | 320 um | 80 times, XMCAP 800 um on a 1 um diode | 273 mV | not run | 3.3 mA |
+| 16 | 480 um | 120 times, XMCAP 600 um on a 0.5 um diode | 230 mV | 137 mV on the 10 to 1 mA release at ff_cold (3.3 V); 20 to 0.1 mA 450 mV at ss_hot (3.3 V) and 227 mV at ff_cold (3.3 V) | 4.2 mA |
+| 17 | 320 um | 160 times, XMCAP 800 um on a 0.5 um diode | 239 mV | not run | 4.0 mA |
+| 18 | 480 um | 160 times, XMCAP 800 um on a 0.5 um diode | 210 mV | not run | 4.6 mA |
+| 19 | 640 um | 160 times, XMCAP 800 um on a 0.5 um diode | 193 mV | 20 to 0.1 mA 383 mV at ss_hot (3.3 V) and 189 mV at ff_cold (3.3 V) | 4.9 mA |
+| 20 | 960 um | 240 times, XMCAP 1200 um on a 0.5 um diode | 196 mV | 20 to 0.1 mA 183 mV at ff_cold (3.3 V) | 5.4 mA |
+
+The cap mattered more than the switch: with the cap at 40 times, a switch twice or three times as wide gained only 13 to 20 mV, because the sink stayed at the cap device's triode limit. Attempt 20 gained nothing over attempt 19 at ss_hot, where the comparator's few microamperes above the dead zone must charge the wider gate.
+
+Attempt 19 was then run by `signoff sim signoff/macsel.toml step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`, by the same command with `fullrange`, and by `signoff sim signoff/macsel.toml loop startup ground function monitor --corner tt,ff_hot -j 3` and `signoff sim signoff/macsel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`. It met the 10 to 1 mA release at all ten points (193 mV at ss_hot, 1.8 V) and brought the release from 20 mA to 383 mV (ss_hot, 3.3 V), but the monitor's mismatch run missed its 10 % at both corners (14.2 % at ff_hot, 3.3 V, sample 16), because in some samples the sink conducts at rest (doc/failures/sink_standing_current.md). Attempt 19 was therefore not kept. Attempts 21 to 23 were simulated in the same hand-run decks as attempts 12 to 20, each on the switch and cap of attempt 19 unless the table says otherwise, and the standing current in a copy of the monitor deck of tt, VIN = 3.3 V, mismatch sample 4.
+
+| Attempt | Change | 10 to 1 mA, ss_hot, 1.8 V | Sink at rest, sample 4 |
+|---|---|---|---|
+| 21 | Diode XMD 1.2 um x 2 um, so that the switch has 2000 times its W/L as in attempt 11 | 259 mV | not run |
+| 22 | Switch 160 um as in attempt 11 | 291 mV | not run |
+| 23 | Dead zone 1.5 times the comparator's rest current (XMK 2.19 um) | 196 mV | 7 nA |
+
+Attempt 23 is the design. Its figures come from the four signoff commands above, run again on it, with the extracted core (fingers merged) and every other block on the schematic. The step and fullrange figures are in the table below.
+
+| Corner | 10 to 1 mA, 1.8 V | 10 to 1 mA, 3.3 V | 20 to 0.1 mA, 1.8 V | 20 to 0.1 mA, 3.3 V |
+|---|---|---|---|---|
+| tt | 154 mV | 153 mV | 244 mV | 234 mV |
+| ss_hot | 196 mV | 188 mV | 381 mV | 382 mV |
+| ss_cold | 160 mV | 156 mV | 241 mV | 232 mV |
+| ff_cold | 134 mV | 125 mV | 199 mV | 190 mV |
+| ff_hot | 158 mV | 152 mV | 305 mV | 294 mV |
+
+The 10 to 1 mA release now meets 250 mV at all ten points. The release from 20 mA still misses at ss_hot and ff_hot, where the sink, at up to 9 mA, is again held by its gate drive. At ff_cold and VIN = 3.3 V the stronger sink damps the ringing that follows the dip path's undershoot on the step to 20 mA, so the limit cycle over the 20 mA plateau no longer forms, and VOUT is back within 1.164 to 1.236 V 50 us after every edge at all ten points. The undershoot figures of both step benches are those of attempt 11 within 2 mV.
+
+The same runs of attempt 23 give a phase margin of 46.2 deg (ff_hot, 0.1 mA, VIN = 3.3 V), a ground current of 33.8 to 35.4 uA at tt, a monitor gain error of at most 5.7 % in the mismatch run (tt, VIN = 3.3 V, sample 6), and every row of the function, startup and model benches met. In the hand-run deck of ss_hot and VIN = 1.8 V, the sink draws 8 nA at rest.
+
+The next form to try for the release from 20 mA drives the switch's gate through a PMOS mirror from VIN, so that SD is no longer held at the comparator's drain headroom. The switch must then be 0.6 um long, because its gate can see VIN.

@@ -5,3 +5,7 @@
 **Cause.** The switch XMO got only 50 times the comparator's excess current, and its source sat up to 0.2 V above ground on the cap device, which took gate drive from the switch.
 
 **Fix.** The sink's diode was made long (0.3 um x 2 um) and the switch wider (160 um), so that the switch has 2000 times the diode's W/L, and the cap was raised to 40 times the driver current. The sink then reaches about 800 uA on that release. Its gate is still limited by the comparator's drain headroom, near 1 V.
+
+**Seen again.** At ss_hot and VIN = 1.8 V that sink reached 1.5 mA on the 10 to 1 mA release against a cap of 4 mA. The cap device XMCAP was in triode at that current and lifted the switch's source by 0.2 V.
+
+**Fix.** The cap was raised to 160 times the driver current with XMCAP four times as wide, and the switch to 640 um, so that the switch keeps its gate drive up to about 5 mA. Attempts 12 to 23 of doc/attempts/overshoot.md show the steps.
