@@ -81,6 +81,6 @@ Attempt 23 is the design. Its figures come from the four signoff commands above,
 
 The 10 to 1 mA release now meets 250 mV at all ten points. The release from 20 mA still misses at ss_hot and ff_hot, where the sink, at up to 9 mA, is again held by its gate drive. At ff_cold and VIN = 3.3 V the stronger sink damps the ringing that follows the dip path's undershoot on the step to 20 mA, so the limit cycle over the 20 mA plateau no longer forms, and VOUT is back within 1.164 to 1.236 V 50 us after every edge at all ten points. The undershoot figures of both step benches are those of attempt 11 within 2 mV.
 
-The same runs of attempt 23 give a phase margin of 46.2 deg (ff_hot, 0.1 mA, VIN = 3.3 V), a ground current of 33.8 to 35.4 uA at tt, a monitor gain error of at most 5.7 % in the mismatch run (tt, VIN = 3.3 V, sample 6), and every row of the function, startup and model benches met. In the hand-run deck of ss_hot and VIN = 1.8 V, the sink draws 8 nA at rest.
+The same runs of attempt 23 give a phase margin of 46.2 deg (ff_hot, 0.1 mA, VIN = 3.3 V, and at least 51.8 deg at the other three corners from `signoff sim signoff/macsel.toml loop --corner ss_hot,ss_cold,ff_cold -j 3`), a ground current of 33.8 to 35.4 uA at tt, a monitor gain error of at most 5.7 % in the mismatch run (tt, VIN = 3.3 V, sample 6), and every row of the function, startup and model benches met. In the hand-run deck of ss_hot and VIN = 1.8 V, the sink draws 8 nA at rest.
 
 The next form to try for the release from 20 mA drives the switch's gate through a PMOS mirror from VIN, so that SD is no longer held at the comparator's drain headroom. The switch must then be 0.6 um long, because its gate can see VIN.
