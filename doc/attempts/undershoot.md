@@ -27,10 +27,11 @@ Attempts 6 to 12 and 14 were simulated on the schematic in hand-run ngspice deck
 | 10 | Mirror gain 20, 10 kOhm | ss_hot 332 and 288 mV, ss_cold 264 mV at 1.8 V | 424 mV at tt (1.8 V), 438 mV at ss_cold (1.8 V), 1029 mV at ff_hot (3.3 V) |
 | 11 | Biases that follow the gate diode's current (a 1/30 copy from GATE plus 20 nA), dead zone twice the rest current | 326 mV at tt (1.8 V), 411 mV at ss_hot (1.8 V), 268 mV at ff_cold (3.3 V) | 740, 1151 and 1024 mV at tt (1.8 V), ss_hot (1.8 V) and ff_hot (3.3 V) |
 | 12 | Attempt 13 with a mirror gain of 40 and 15 or 20 kOhm | oscillating at 3.3 V on tt, ff_cold and ff_hot | not run |
-| 13 | Attempt 10 with a dead zone of 1.25 times the rest current (the design) | see below | see below |
+| 13 | Attempt 10 with a dead zone of 1.25 times the rest current (the design) | see the first table below | see the first table below |
 | 14 | Attempt 13 with the release and sink followers' shunts 3 um wide instead of 8 um, so that they turn off faster | 322 mV at ss_hot (1.8 V), 158 mV at ff_cold (3.3 V), 229 mV at tt (1.8 V), as attempt 13 | 1154 mV at ff_cold (3.3 V), 1017 mV at ff_hot (3.3 V), 416 mV at tt (1.8 V), the limit cycle at ff_cold unchanged |
+| 15 | Attempt 13 with the dip path's diode XMUM and its mirrors XMUO and XMUZ four times wider in W/L at the same ratios, all 0.5 um long (not kept) | see the second table below | see the second table below |
 
-Attempt 14 changed nothing and was not kept, so attempt 13 is the design. The figures of its signoff runs are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
+Attempt 14 changed nothing and was not kept. The figures of attempt 13's signoff runs are in the table below. They come from `signoff sim signoff/macsel.toml step --corner CORNER` and `signoff sim signoff/macsel.toml fullrange --corner CORNER` on the schematic, one run for each of the five corners.
 
 | Corner | 1 to 10 mA, 1.8 V | 1 to 10 mA, 3.3 V | 0.1 to 20 mA, 1.8 V | 0.1 to 20 mA, 3.3 V |
 |---|---|---|---|---|
@@ -40,6 +41,79 @@ Attempt 14 changed nothing and was not kept, so attempt 13 is the design. The fi
 | ff_cold | 185 mV | 158 mV | 308 mV | 1113 mV |
 | ff_hot | 227 mV | 202 mV | 1102 mV | 1017 mV |
 
-The specification's step is still missed at ss_hot and at ss_cold with VIN = 1.8 V, and the step across the whole load range is missed everywhere. Two limits meet here. The loop that the dip path closes holds GATE and VOUT, and while the gate diode carries little current both act nearly as integrators. The path is damped only if its slope stays below about the gate diode's transconductance, which is 30 uS at 0.1 mA and 0.3 mS at 1 mA (doc/failures/light_load_dip.md). A steeper path rings at ff_cold, and a gentler one leaves the slow corners short of current, because at ss_hot the comparator's source sits only 1.06 V above ground and its drain, the mirror diode, runs out of headroom near 45 uA at GATE. Attempt 11 met the damping condition at every load, but its biases are then only tens of nanoamperes at 0.1 mA, so its internal nodes were too slow to catch the edge.
+With attempt 13 the specification's step was missed at ss_hot and at ss_cold with VIN = 1.8 V, and the step across the whole load range was missed everywhere. Two limits meet here. The loop that the dip path closes holds GATE and VOUT, and while the gate diode carries little current both act nearly as integrators. The path is damped only if its slope stays below about the gate diode's transconductance, which is 30 uS at 0.1 mA and 0.3 mS at 1 mA (doc/failures/light_load_dip.md). A steeper path rings at ff_cold, and a gentler one leaves the slow corners short of current, because at ss_hot the comparator's source sits only 1.06 V above ground and its drain, the mirror diode, runs out of headroom near 45 uA at GATE. Attempt 11 met the damping condition at every load, but its biases are then only tens of nanoamperes at 0.1 mA, so its internal nodes were too slow to catch the edge.
 
-The next form to try keeps the followers' bias fixed, so that the internal nodes stay fast, and scales only the current that reaches GATE with a copy of the gate diode's current, for example through a translinear multiplier ahead of the output mirror. The dip path's diode should also be made wider with its output, to give the ss_hot corner headroom.
+## Attempt 15: a wider gate diode for the dip path
+
+At ss_hot the comparator's source sits 1.06 V above ground, and the diode XMUM of attempt 13 needs 0.89 V at 2 uA, so the comparator runs out of drain headroom near 45 uA at GATE. Attempt 15 makes XMUM and its mirrors XMUO (onto GATE) and XMUZ (into the NZ feed) wider at the same W/L ratios of 20 and 4, and 0.5 um long. The length rule allows that, because UD is held by a diode and stayed below 0.9 V in the hand-run decks at ss_hot and ff_cold. The comparator, its 10 kOhm, the dead zone and the followers are unchanged, and so is the standing current.
+
+The sizes were chosen from the variants below. They were simulated in hand-run ngspice decks built from the signoff decks of the step and fullrange benches, with the extracted core and each variant of `circuit/error_amp.spice`. Those decks are not kept. The first row is attempt 13, whose figures come from `signoff sim` runs on the extracted core, and the hand-run decks reproduced its 0.1 to 20 mA figures to 0.1 mV.
+
+| XMUM | XMUO | XMUZ | W/L, times attempt 13 | 1 to 10 mA, ss_hot, 1.8 V | 0.1 to 20 mA, ss_hot, 1.8 V | 0.1 to 20 mA, ff_cold, 3.3 V |
+|---|---|---|---|---|---|---|
+| 0.5 um x 1 um | 5 um x 0.5 um | 2 um x 1 um | 1 | 319 mV | 1154 mV | 1140 mV, limit cycle |
+| 2 um x 1 um | 20 um x 0.5 um, 2 fingers | 8 um x 1 um | 4 | 305 mV | 527 mV | 1202 mV, limit cycle |
+| 4 um x 1 um | 40 um x 0.5 um, 4 fingers | 16 um x 1 um | 8 | 302 mV | 506 mV | 1202 mV, limit cycle |
+| 8 um x 1 um | 80 um x 0.5 um, 8 fingers | 32 um x 1 um | 16 | not run | 1110 mV, ringing | not run |
+| 0.5 um x 0.5 um | 10 um x 0.5 um | 2 um x 0.5 um | 2 | 288 mV | 1036 mV | 214 mV |
+| 1 um x 0.5 um | 20 um x 0.5 um, 2 fingers | 4 um x 0.5 um | 4 (kept) | 294 mV | 535 mV | 243 mV |
+| 2 um x 0.5 um | 40 um x 0.5 um, 4 fingers | 8 um x 0.5 um | 8 | 307 mV | not run | not run |
+| 0.9 um x 0.45 um | 18 um x 0.45 um, 2 fingers | 3.6 um x 0.45 um | 4 | 286 mV | not run | 1180 mV, limit cycle |
+
+Whether the step to 20 mA at ff_cold settles or locks into the limit cycle turns on small differences in the mirror. A DC run of each mirror alone, with the output held at 1 V and 0.5 to 5 uA in the diode (a hand-run deck on the kit's MOS corner models, not kept), shows that the narrow diode of attempt 15 gives a current gain well below its W/L ratio on the cold corners.
+
+| Corner | XMUO over XMUM, attempt 13 | XMUO over XMUM, attempt 15 | XMUM VGS at 2 uA, attempt 13 | XMUM VGS at 2 uA, attempt 15 |
+|---|---|---|---|---|
+| tt | 15.9 to 19.2 | 15.0 to 15.4 | 0.86 V | 0.72 V |
+| ss_hot | 12.4 to 18.6 | 17.7 to 17.9 | 0.89 V | 0.74 V |
+| ss_cold | 11.9 to 15.4 | 11.9 to 12.9 | 0.90 V | 0.80 V |
+| ff_cold | 18.7 to 19.8 | 11.7 to 12.4 | 0.80 V | 0.67 V |
+| ff_hot | 17.7 to 21.0 | 17.4 to 17.8 | 0.78 V | 0.61 V |
+
+So attempt 15 keeps the drawn ratios, but its slope at GATE is about 40 % lower than attempt 13's at ff_cold, and higher at ss_hot while the path carries little current. The lower gain at ff_cold is the likely reason that the step to 20 mA settles there, and the lower gain at ss_cold the likely reason that the 1 to 10 mA step at ss_cold grew from 259 to 271 mV. The damping at ff_cold therefore rests on the kit's narrow-width behaviour, and three of the five variants run at ff_cold lock in, so you should rerun the fullrange bench after any change to these three devices.
+
+The figures of attempt 15 are in the table below, with the core extracted and fingers merged and every other block on the schematic. They come from `signoff sim -j 5 signoff/macsel.toml step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` (1 min 12 s of wall time) and the same command for the fullrange bench (3 min 42 s).
+
+| Corner | 1 to 10 mA, 1.8 V | 1 to 10 mA, 3.3 V | 0.1 to 20 mA, 1.8 V | 0.1 to 20 mA, 3.3 V |
+|---|---|---|---|---|
+| tt | 231 mV | 173 mV | 393 mV | 312 mV |
+| ss_hot | 294 mV | 237 mV | 535 mV | 431 mV |
+| ss_cold | 271 mV | 192 mV | 455 mV | 349 mV |
+| ff_cold | 188 mV | 136 mV | 327 mV | 243 mV |
+| ff_hot | 218 mV | 178 mV | 379 mV | 323 mV |
+
+With attempt 15 the limit cycle is gone at the nominal point: VOUT is back within 1.164 to 1.236 V 50 us after every edge of the full-range profile at all ten points. The other rows that were met with attempt 13 were still met, in the runs below, all on the extracted core.
+
+| Bench | Corners | Worst figure | Wall time |
+|---|---|---|---|
+| loop | all five | phase margin 46.8 deg at ff_hot, 0.1 mA, 3.3 V, DC loop gain 84.7 dB at ss_hot (the run at ss_cold, 0.1 mA, 1.8 V took its operating point from the transient fallback, see `doc/failures/operating_point.md`) | 1 min 16 s |
+| startup | all five | 1.2012 V peak and settled at ff_cold and ff_hot, 125 C, 3.3 V | 3 min 4 s |
+| ground | tt, ff_hot | 35.4 uA at tt, 3.3 V | 14 s |
+| function | tt, ff_hot | VOUT error 0.101 %, monitor error 1.47 % at ff_hot | 1 min 21 s |
+| psrr | ss_hot | 43.6 dB at 1 kHz, 1.8 V, 20 mA | 6 s |
+| dc | all five | VOUT 1.1998 to 1.2012 V | 10 s |
+| monitor (no mismatch samples) | all five | gain error 1.47 % at ff_hot, 3.3 V | 14 s |
+| senseloop | all five | 85.5 deg, and 80.6 deg at 0.1 mA | 32 s |
+| model | all five | model against transistors +18.4 % at ff_cold | 1 min 18 s |
+| planted fault amplifier_bias_swap, from `signoff run -j 5 signoff/macsel.toml --only faults` | all five | still caught, `model_undershoot` fails at four corners (`doc/model.md`) | about 5 min, the clean rerun of every row stopped before it finished |
+
+The model's worst difference grew from 3.8 % (attempt 13, the same command) to 18.4 % against a limit of 20 %, and it is +9.4 % at tt. The fit itself still succeeds at every corner, with the dip path fitted within 6.4 % of its peak current.
+
+At the crossed corners of `doc/crossed_corners.md`, where every row but core_ratio was run again with attempt 15, `signoff sim -j 5 corners/macsel_crossed.toml step --corner C` and the same for fullrange, with C the eight crossed corners, give at worst 282 mV on the 1 to 10 mA step and 497 mV on the 0.1 to 20 mA step, both at ff_wcs_hot with VIN = 1.8 V, and no limit cycle at any of the sixteen points.
+
+The rows carry no mismatch samples, but four samples show how little margin the damping at ff_cold has. `signoff sim -j 5 signoff/macsel.toml fullrange --corner ff_cold --samples 4` (6 min 31 s) runs them at VIN = 3.3 V, and the same command with `--at vdd=3.3` was run on attempt 13 with the same seeds.
+
+| Sample | Attempt 13 | Attempt 15 |
+|---|---|---|
+| 1 | 275 mV | 264 mV |
+| 2 | 1193 mV, limit cycle, 238 mV of ripple at 0.1 mA | 1197 mV, limit cycle, 256 mV of ripple at 0.1 mA |
+| 3 | 1167 mV, limit cycle | 1152 mV, limit cycle |
+| 4 | 303 mV | 285 mV |
+
+Two of the four samples still lock into the limit cycle with attempt 15, as they do with attempt 13, and in sample 2 of both the 0.1 mA tail oscillates too. So attempt 15 removes the limit cycle at the nominal ff_cold point but not under mismatch.
+
+With attempt 15 the 1 to 10 mA step was still missed at ss_hot (1.8 V) and ss_cold (1.8 V), and the 0.1 to 20 mA step at every point but ff_cold with VIN = 3.3 V. In the hand-run deck of the kept sizes at ss_hot with VIN = 1.8 V, VOUT is lowest (0.665 V) at the end of the 1 us edge, when GATE has just reached its final 0.70 V, and GATE never falls below that value. At that moment the comparator's source (UR, 0.98 V) is only 0.10 V above its drain (UD, 0.88 V), so the comparator is again near the end of its headroom, now at a larger current.
+
+Attempt 15 was not kept. With the release sink that is now in the design, it meets no row that the design misses, it makes the 1 to 10 mA step worse at ss_cold, it leaves the model's agreement 1.5 points inside its 20 % limit at ff_cold, and it brings back the transient fallback for one operating point. Its damping at ff_cold also rests on the narrow-width behaviour of the mirror. The release sink of overshoot attempt 23 (doc/attempts/overshoot.md), which is in the design, removes the limit cycle's effect on recovery with attempt 13's dip path: `signoff sim -j 4 --out build/signoff/ffcold_mismatch signoff/macsel.toml fullrange --corner ff_cold --samples 4 --at vdd=3.3` (4 min 22 s, while another run shared the machine) gives VOUT within 1.196 to 1.231 V 50 us after every edge and under 0.5 uV of ripple at 0.1 mA in every sample, although the step to 20 mA still rings to 1193 mV in one of them.
+
+The next form to try keeps the followers' bias fixed, so that the internal nodes stay fast, and scales only the current that reaches GATE with a copy of the gate diode's current, for example through a translinear multiplier ahead of the output mirror, with a floor so that the path still acts at 0.1 mA. It should also set the path's slope by matched devices, so that its damping at ff_cold does not rest on the mirror's narrow-width behaviour. This form was not tried.
