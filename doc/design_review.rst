@@ -129,10 +129,10 @@ Second round
        sits at 3.27 V for 2 us; at least 387 mV over on every corner.
      - Blocks holding VOUT
      - A release path sources into GATE from VIN and a bounded sink
-       (``circuit/release_sink.spice``) pulls VOUT down, capped at 40 times a
-       copy of the driver current. The overshoot fell to 194 to 350 mV, still
-       missed at seven of ten points; listed in ``signoff/pending`` with eleven
-       recorded forms (doc/attempts/overshoot.md).
+       (``circuit/release_sink.spice``) pulls VOUT down, capped at 160 times a
+       copy of the driver current. The overshoot is 124 to 196 mV, met at
+       every point (doc/attempts/overshoot.md, attempt 23). The release from
+       20 mA still overshoots 382 mV at ss_hot; listed in ``signoff/pending``.
      - Row ``overshoot`` (step bench), every corner, both VIN ends
    * - F2
      - 1 to 10 mA step, ss_cold, 1.8 V: the dip path's PMOS cascode barely
@@ -151,9 +151,10 @@ Second round
        does not stop.
      - Blocks holding VOUT
      - No path remembers VOUT. After the release VOUT settles within a few
-       microvolts at nine of ten points. At ff_cold and 3.3 V the dip path's
-       ringing on the step up grows into a limit cycle over the 20 mA plateau
-       (doc/failures/light_load_dip.md); listed in ``signoff/pending``.
+       microvolts at every point, and it is back in the regulation band 50 us
+       after every edge. At ff_cold and 3.3 V the dip path still rings on the
+       step up (doc/failures/light_load_dip.md), so ``range_undershoot`` stays
+       listed in ``signoff/pending``.
      - Rows ``range_ripple``, ``range_recovery``, ``range_undershoot`` and
        ``range_overshoot`` (fullrange bench), every corner, both VIN ends
    * - F4
@@ -170,11 +171,12 @@ Second round
      - Hides a wrong operating point
      - The coupled detectors that failed Newton at 3.3 V are gone, and
        ``rshunt=1e12`` lets Newton solve the stacked off devices of the new
-       paths at ff_cold. The 1 ms fallback stays as a last resort; at the five
-       corners no run uses it, and at the crossed corner ss_bcs_cold four AC
-       runs still do (doc/failures/operating_point.md).
-     - No transient-fallback note in ``signoff run signoff/macsel.toml``;
-       doc/crossed_corners.md
+       paths at ff_cold. The 1 ms fallback stays as a last resort. With the
+       release sink of attempt 11 no run at the five corners used it; the
+       wider sink of attempt 23 brings it back in 38 of 174 runs, with the
+       cause not found (doc/failures/operating_point.md).
+     - signoff's transient-fallback note in ``signoff run
+       signoff/macsel.toml`` (present today); doc/crossed_corners.md
    * - F6
      - Ground current at tt: 178 uA, 100 uA of it in the dip detector.
      - Erodes ground_current
@@ -226,5 +228,5 @@ Second round
        load and divider.
      - Blocks overshoot and the return to regulation
      - Release sink, see F1. VOUT is back in the regulation band 50 us after
-       every release at nine of ten points.
+       every edge at every point.
      - Rows ``overshoot`` and ``range_recovery``

@@ -110,6 +110,15 @@ def finite(*arrays):
             raise FitError("a response holds a non-finite value")
 
 
+def responses(what, minimum, *arrays, complex_ok=False):
+    """ARRAYS as numpy arrays, checked to be finite and at least MINIMUM points long."""
+    arrays = [np.asarray(array) if complex_ok else np.asarray(array, float) for array in arrays]
+    finite(*arrays)
+    if len(arrays[0]) < minimum:
+        raise FitError(f"{what}: {len(arrays[0])} points are too few")
+    return arrays
+
+
 # evaluate the device forms of model/macsel.va
 
 
@@ -182,10 +191,7 @@ def fit_pmos(vsg, vsd, current, vt, conductance=None, what="pmos"):
     CONDUCTANCE, (vsg, vsd, step, gds) with gds taken over VSD +- step, adds the output
     conductance to the fit at a third of the weight of the current.
     """
-    vsg, vsd, current = (np.asarray(a, float) for a in (vsg, vsd, current))
-    finite(vsg, vsd, current)
-    if len(current) < 8:
-        raise FitError(f"{what}: {len(current)} points are too few")
+    vsg, vsd, current = responses(what, 8, vsg, vsd, current)
     if np.any(current <= 0):
         raise FitError(f"{what}: a current is not positive")
     if conductance is not None:
@@ -216,10 +222,7 @@ def fit_pmos(vsg, vsd, current, vt, conductance=None, what="pmos"):
 
 def fit_diode(vsg, current, vt):
     """A PMOS diode: EKV scale, threshold and slope factor."""
-    vsg, current = np.asarray(vsg, float), np.asarray(current, float)
-    finite(vsg, current)
-    if len(current) < 8:
-        raise FitError(f"diode: {len(current)} points are too few")
+    vsg, current = responses("diode", 8, vsg, current)
     if np.any(current <= 0):
         raise FitError("diode: a current is not positive")
 
@@ -235,10 +238,7 @@ def fit_diode(vsg, current, vt):
 
 def fit_driver(vn1, vgate, current, vt):
     """Degenerated NMOS driver: scale, threshold, slope factor, length term and resistance."""
-    vn1, vgate, current = (np.asarray(a, float) for a in (vn1, vgate, current))
-    finite(vn1, vgate, current)
-    if len(current) < 8:
-        raise FitError(f"driver: {len(current)} points are too few")
+    vn1, vgate, current = responses("driver", 8, vn1, vgate, current)
     top = np.max(current)
     if top <= 0:
         raise FitError("driver: no current")
@@ -261,10 +261,7 @@ def fit_bounded(x, current, what):
 
     The dead zone is never negative, because a path at rest carries no current.
     """
-    x, current = np.asarray(x, float), np.asarray(current, float)
-    finite(x, current)
-    if len(x) < 10:
-        raise FitError(f"{what}: {len(x)} points are too few")
+    x, current = responses(what, 10, x, current)
     top = np.max(current)
     if top <= 0:
         raise FitError(f"{what}: no current")
@@ -320,15 +317,12 @@ def fit_dip(records, reference_gate):
 
 def fit_compensation(frequency, n1, nz, c_z):
     """gm, its lag, output resistance, Rz and N1 capacitance from the responses of N1 and NZ to VFB."""
-    frequency, n1, nz = (np.asarray(a) for a in (frequency, n1, nz))
-    finite(frequency, n1, nz)
-    if len(frequency) < 10:
-        raise FitError(f"compensation: {len(frequency)} points are too few")
+    frequency, n1, nz = responses("compensation", 10, frequency, n1, nz, complex_ok=True)
     if not c_z > 0:
         raise FitError("compensation: Cz must be positive")
     s = 2j * np.pi * frequency
 
-    def responses(p):
+    def transfer(p):
         gm, r_out, r_z, c_n1, tau = np.exp(p)
         branch = r_z + 1 / (s * c_z)
         impedance = 1 / (1 / r_out + s * c_n1 + 1 / branch)
@@ -336,7 +330,7 @@ def fit_compensation(frequency, n1, nz, c_z):
         return h_n1, h_n1 / (s * c_z * branch)
 
     def residual(p):
-        h_n1, h_nz = responses(p)
+        h_n1, h_nz = transfer(p)
         return np.concatenate([np.log(h_n1 / n1).view(float), np.log(h_nz / nz).view(float)])
 
     plateau = np.abs(n1[np.argmin(np.abs(frequency - 1e6))])
@@ -377,10 +371,7 @@ def fit_feed(time, n1, nz, current, r_z, c_z, what):
 
     Cz dNZ/dt = (N1 - NZ) / Rz + feed * current, fitted by linear least squares.
     """
-    time, n1, nz, current = (np.asarray(a, float) for a in (time, n1, nz, current))
-    finite(time, n1, nz, current)
-    if len(time) < 10:
-        raise FitError(f"{what}: {len(time)} points are too few")
+    time, n1, nz, current = responses(what, 10, time, n1, nz, current)
     rate = np.gradient(nz, time)
     through = (n1 - nz) / r_z
     if np.ptp(current) <= 0:
@@ -391,10 +382,7 @@ def fit_feed(time, n1, nz, current, r_z, c_z, what):
 
 def gate_capacitance(vsg, capacitance):
     """Base, rise, centre and width of C(VSG) = base + rise * sigmoid((VSG - centre) / width)."""
-    vsg, capacitance = np.asarray(vsg, float), np.asarray(capacitance, float)
-    finite(vsg, capacitance)
-    if len(vsg) < 8:
-        raise FitError(f"gate capacitance: {len(vsg)} points are too few")
+    vsg, capacitance = responses("gate capacitance", 8, vsg, capacitance)
     if np.any(capacitance <= 0):
         raise FitError("gate capacitance: a value is not positive")
     top = np.max(capacitance)
@@ -411,10 +399,7 @@ def gate_capacitance(vsg, capacitance):
 
 def fit_sink(error, copy, current):
     """Release sink: bounded current of the error, capped at a multiple of the driver copy."""
-    error, copy, current = (np.asarray(a, float) for a in (error, copy, current))
-    finite(error, copy, current)
-    if len(error) < 10:
-        raise FitError(f"release sink: {len(error)} points are too few")
+    error, copy, current = responses("release sink", 10, error, copy, current)
     top = np.max(current)
     if top <= 0:
         raise FitError("release sink: no current")
@@ -644,12 +629,17 @@ def error_amp_small_signal(workdir, balance, gate_light, c_z):
     return amplifier, c_gate
 
 
+def capacitance_bench(workdir, name, current):
+    """Capacitance from the first frequency point of an AC bench driving one node."""
+    run_deck(f"{name}.sp", workdir)
+    plot = plots(workdir, f"{name}.raw")[0]
+    omega = 2 * np.pi * np.real(plot.vector("frequency"))[0]
+    return float(abs(np.imag(plot.vector(current))[0]) / omega)
+
+
 def compensation_bench(workdir, netlist):
     (Path(workdir) / "compensation_devices.sp").write_text(compensation_devices(netlist) + "\n")
-    run_deck("compensation.sp", workdir)
-    plot = plots(workdir, "compensation.raw")[0]
-    omega = 2 * np.pi * np.real(plot.vector("frequency"))[0]
-    return float(abs(np.imag(plot.vector("i(vz)"))[0]) / omega)
+    return capacitance_bench(workdir, "compensation", "i(vz)")
 
 
 def divider_bench(workdir):
@@ -665,10 +655,7 @@ def divider_bench(workdir):
 
 
 def output_cap_bench(workdir):
-    run_deck("output_cap.sp", workdir)
-    plot = plots(workdir, "output_cap.raw")[0]
-    omega = 2 * np.pi * np.real(plot.vector("frequency"))[0]
-    return float(abs(np.imag(plot.vector("i(vout)"))[0]) / omega)
+    return capacitance_bench(workdir, "output_cap", "i(vout)")
 
 
 def release_sink_bench(workdir):

@@ -28,32 +28,32 @@ The table lists every row of `signoff/macsel.limits.toml` and the project's own 
 |---|---|---|---|---|---|
 | vout_regulation | 1.164 to 1.236 V | 1.201 V | ff_hot vdd=3.3 | extracted, fingers merged | met |
 | loop_gain_dc | at least 50 dB | 84.74 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
-| phase_margin | at least 45 deg | 46.3 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
+| phase_margin | at least 45 deg | 46.23 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
 | undershoot | at most 250 mV | 318.6 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
 | psrr_1k | at least 40 dB | 43.65 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
-| monitor_gain | -10 to 10 % | 1.473 % | ff_hot vdd=3.3 | extracted, fingers merged | met |
-| monitor_gain_mismatch | -10 to 10 % | 7.13 % | tt vdd=3.3 sample 4 | extracted, fingers merged | met |
+| monitor_gain | -10 to 10 % | 1.476 % | ff_hot vdd=3.3 | extracted, fingers merged | met |
+| monitor_gain_mismatch | -10 to 10 % | 5.704 % | tt vdd=3.3 sample 6 | extracted, fingers merged | met |
 | ground_current | at most 200 uA | 35.44 uA | tt vdd=3.3 | extracted, fingers merged | met |
-| psrr_100k (stretch) | at least 20 dB | 8.345 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | missed |
+| psrr_100k (stretch) | at least 20 dB | 8.35 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | missed |
 | ground_current_low (stretch) | at most 100 uA | 35.44 uA | tt vdd=3.3 | extracted, fingers merged | met |
 | function_vout_typical | at most 3 % | 0.04235 % | tt | extracted, fingers merged | met |
 | function_monitor_typical | -10 to 10 % | 1.046 % | tt | extracted, fingers merged | met |
-| function_vout | at most 3 % | 0.1006 % | ff_hot | extracted, fingers merged | met |
-| function_monitor | -10 to 10 % | 1.473 % | ff_hot | extracted, fingers merged | met |
+| function_vout | at most 3 % | 0.1005 % | ff_hot | extracted, fingers merged | met |
+| function_monitor | -10 to 10 % | 1.476 % | ff_hot | extracted, fingers merged | met |
 | sense_phase_margin | at least 45 deg | 85.51 deg | ff_cold iload=2m vdd=3.3 | extracted, fingers merged | met |
 | startup_overshoot | at most 1.3 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
 | startup_settled | 1.164 to 1.236 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
-| model_undershoot | -20 to 20 % | 3.782 % | ss_cold | extracted, fingers merged | met |
-| overshoot | at most 250 mV | 350.4 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
-| sense_phase_margin_light | at least 45 deg | 80.55 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
+| model_undershoot | -20 to 20 % | 3.811 % | ss_cold | extracted, fingers merged | met |
+| overshoot | at most 250 mV | 195.8 mV | ss_hot vdd=1.8 | extracted, fingers merged | met |
+| sense_phase_margin_light | at least 45 deg | 80.56 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
 | range_undershoot | at most 250 mV | 1154 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
-| range_overshoot | at most 250 mV | 1766 mV | ff_cold vdd=3.3 | extracted, fingers merged | missed |
-| range_recovery | 1.164 to 1.236 V | 0.09923 V | ff_cold vdd=3.3 | extracted, fingers merged | missed |
-| range_ripple | at most 10 mV | 0.002598 mV | ss_cold vdd=3.3 | extracted, fingers merged | met |
+| range_overshoot | at most 250 mV | 382.1 mV | ss_hot vdd=3.3 | extracted, fingers merged | missed |
+| range_recovery | 1.164 to 1.236 V | 1.201 V | ff_hot vdd=3.3 | extracted, fingers merged | met |
+| range_ripple | at most 10 mV | 0.003869 mV | ss_cold vdd=1.8 | extracted, fingers merged | met |
 | core_ratio | -10 to 10 % | -0.04245 % | ff_cold iload=2m vdd=3.3 | extracted | met |
 <!-- end of results -->
 
-The transient rows are the open part of the design. The dip and release paths must stay gentler than the gate diode's transconductance to stay damped at 0.1 mA, and at ss_hot the dip path runs out of headroom, so the 1 to 10 mA step misses at ss_hot and at ss_cold with VIN = 1.8 V, and the 0.1 to 20 mA step misses everywhere. At ff_cold with VIN = 3.3 V the step to 20 mA ends in a limit cycle over the whole plateau. The attempts are recorded in `doc/attempts/`. The phase margin at 0.1 mA on ff_hot is the tightest stability row, and PSRR at 1 kHz is lowest at VIN = 1.8 V on ss_hot, where the pass array nears the triode region.
+The undershoot rows are the open part of the design. The dip path must stay gentler than the gate diode's transconductance to stay damped at 0.1 mA, and at ss_hot it runs out of headroom, so the 1 to 10 mA step misses at ss_hot and at ss_cold with VIN = 1.8 V, and the 0.1 to 20 mA step misses everywhere. The release sink holds the 10 to 1 mA overshoot within its row at every corner, but the release from 20 mA still overshoots at ss_hot and ff_hot. The attempts are recorded in `doc/attempts/`. The phase margin at 0.1 mA on ff_hot is the tightest stability row, and PSRR at 1 kHz is lowest at VIN = 1.8 V on ss_hot, where the pass array nears the triode region. Since the release sink was widened, 38 of the 174 runs take their operating point from ngspice's transient fallback, which signoff notes on every bench (`doc/failures/operating_point.md`).
 
 ## Use
 

@@ -78,28 +78,28 @@ Rows that name both VIN ends run at 1.8 V and at 3.3 V at every corner, in place
 |---|---|---|---|---|---|---|
 | vout_regulation | 1.164 to 1.236 V | 1.2 to 1.201 V | 1.201 V | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
 | loop_gain_dc | at least 50 dB |  | 84.74 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | met |
-| phase_margin | at least 45 deg | 53.57 to 73.81 deg | 46.3 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
+| phase_margin | at least 45 deg | 53.55 to 73.76 deg | 46.23 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
 | undershoot | at most 250 mV | 198.3 to 226.9 mV | 318.6 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | missed |
 | psrr_1k | at least 40 dB | 50.65 to 59.56 dB | 43.65 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | met |
-| monitor_gain | -10 to 10 % | -0.5137 to 1.168 % | 1.473 % | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
-| monitor_gain_mismatch | -10 to 10 % | -3.032 to 7.13 % | 7.13 % | tt vdd=3.3 sample 4 | transistors, core extracted, fingers merged | met |
+| monitor_gain | -10 to 10 % | -0.5137 to 1.168 % | 1.476 % | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
+| monitor_gain_mismatch | -10 to 10 % | -3.032 to 5.704 % | 5.704 % | tt vdd=3.3 sample 6 | transistors, core extracted, fingers merged | met |
 | ground_current | at most 200 uA | 33.82 to 35.44 uA | 35.44 uA | tt vdd=3.3 | transistors, core extracted, fingers merged | met |
-| psrr_100k (stretch) | at least 20 dB | 13.69 to 23.99 dB | 8.345 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | missed |
+| psrr_100k (stretch) | at least 20 dB | 13.69 to 23.99 dB | 8.35 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | missed |
 | ground_current_low (stretch) | at most 100 uA | 33.82 to 35.44 uA | 35.44 uA | tt vdd=3.3 | transistors, core extracted, fingers merged | met |
 | function_vout_typical | at most 3 % | 0.01776 to 0.04235 % | 0.04235 % | tt | transistors, core extracted, fingers merged | met |
 | function_monitor_typical | -10 to 10 % | -0.5041 to 1.046 % | 1.046 % | tt | transistors, core extracted, fingers merged | met |
-| function_vout | at most 3 % | 0.01776 to 0.04235 % | 0.1006 % | ff_hot | transistors, core extracted, fingers merged | met |
-| function_monitor | -10 to 10 % | -0.5041 to 1.046 % | 1.473 % | ff_hot | transistors, core extracted, fingers merged | met |
-| sense_phase_margin | at least 45 deg | 86.33 to 86.85 deg | 85.51 deg | ff_cold iload=2m vdd=3.3 | transistors, core extracted, fingers merged | met |
+| function_vout | at most 3 % | 0.01776 to 0.04235 % | 0.1005 % | ff_hot | transistors, core extracted, fingers merged | met |
+| function_monitor | -10 to 10 % | -0.5041 to 1.046 % | 1.476 % | ff_hot | transistors, core extracted, fingers merged | met |
+| sense_phase_margin | at least 45 deg | 86.34 to 86.85 deg | 85.51 deg | ff_cold iload=2m vdd=3.3 | transistors, core extracted, fingers merged | met |
 | startup_overshoot | at most 1.3 V | 1.2 to 1.201 V | 1.201 V | ff_cold temp=125 vdd=3.3 | transistors, core extracted, fingers merged | met |
 | startup_settled | 1.164 to 1.236 V | 1.2 to 1.201 V | 1.201 V | ff_cold temp=125 vdd=3.3 | transistors, core extracted, fingers merged | met |
-| model_undershoot | -20 to 20 % | 2.096 % | 3.782 % | ss_cold | model against transistors, core extracted, fingers merged | met |
-| overshoot | at most 250 mV | 243.7 to 266.3 mV | 350.4 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | missed |
-| sense_phase_margin_light | at least 45 deg | 83.01 to 83.47 deg | 80.55 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
+| model_undershoot | -20 to 20 % | 2.164 % | 3.811 % | ss_cold | model against transistors, core extracted, fingers merged | met |
+| overshoot | at most 250 mV | 152.6 to 154 mV | 195.8 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | met |
+| sense_phase_margin_light | at least 45 deg | 83.01 to 83.47 deg | 80.56 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
 | range_undershoot | at most 250 mV | 345.6 to 408.4 mV | 1154 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | missed |
-| range_overshoot | at most 250 mV | 433 to 465.1 mV | 1766 mV | ff_cold vdd=3.3 | transistors, core extracted, fingers merged | missed |
-| range_recovery | 1.164 to 1.236 V | 1.2 to 1.201 V | 0.09923 V | ff_cold vdd=3.3 | transistors, core extracted, fingers merged | missed |
-| range_ripple | at most 10 mV | 0.0006973 to 0.0007197 mV | 0.002598 mV | ss_cold vdd=3.3 | transistors, core extracted, fingers merged | met |
+| range_overshoot | at most 250 mV | 234.4 to 244 mV | 382.1 mV | ss_hot vdd=3.3 | transistors, core extracted, fingers merged | missed |
+| range_recovery | 1.164 to 1.236 V | 1.2 to 1.201 V | 1.201 V | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
+| range_ripple | at most 10 mV | 0.001134 to 0.001165 mV | 0.003869 mV | ss_cold vdd=1.8 | transistors, core extracted, fingers merged | met |
 | core_ratio | -10 to 10 % | -0.03582 to 0.01947 % | -0.04245 % | ff_cold iload=2m vdd=3.3 | transistors, core extracted | met |
 <!-- end of datasheet results -->
 
@@ -110,11 +110,11 @@ Rows that name both VIN ends run at 1.8 V and at 3.3 V at every corner, in place
 <!-- model agreement: generated by scripts/results_table.py; do not edit by hand -->
 | Corner | Transistors | Model | Model less transistors |
 |---|---|---|---|
-| tt | 211.9 mV | 216.3 mV | +2.1 % |
-| ss_hot | 318.6 mV | 320.6 mV | +0.6 % |
-| ss_cold | 257.2 mV | 266.9 mV | +3.8 % |
-| ff_cold | 155.9 mV | 161.7 mV | +3.7 % |
-| ff_hot | 200.0 mV | 200.1 mV | +0.0 % |
+| tt | 211.9 mV | 216.4 mV | +2.2 % |
+| ss_hot | 318.6 mV | 320.7 mV | +0.6 % |
+| ss_cold | 257.2 mV | 267.0 mV | +3.8 % |
+| ff_cold | 155.9 mV | 161.7 mV | +3.8 % |
+| ff_hot | 200.0 mV | 200.1 mV | +0.1 % |
 <!-- end of model agreement -->
 
 ## Records on the model
@@ -125,7 +125,7 @@ Two records are too long for CI and run on the model, with the transistors at a 
 
 ![Load profile, model against transistors](plots/profile.png)
 
-The model's PSRR is within 3 dB of the transistors' at 1 kHz and 100 kHz and reads 3 to 4 dB high at 10 MHz, near the loop's crossover, so treat its curve there as optimistic by that much. On the load profile, the model's VOUT follows the transistors' within a few millivolts RMS over the compared window, and its largest difference comes just after the release from 20 mA.
+The model's PSRR is within 3 dB of the transistors' at 1 kHz and 100 kHz and reads 3 to 4 dB high at 10 MHz, near the loop's crossover, so treat its curve there as optimistic by that much. On the load profile, the model's VOUT follows the transistors' within about 8 mV RMS over the compared window. Its undershoot on the step to 20 mA agrees within a few percent, but after the release from 20 mA it overshoots about 90 mV more than the transistors, so treat the model's release overshoot as pessimistic.
 
 ## Plots
 
@@ -155,19 +155,18 @@ The drawn core comes from `make core-plot` (`scripts/core_plot.py`), which draws
 - Only the core is drawn. Every other block is a schematic with estimated wire loads. The extraction is capacitance only, so the VIN and VOUT bus drops seen by the sense fingers are calculated by hand in `layout/core.md` and not simulated.
 - The mismatch run covers the monitor bench alone, with 16 fixed seeds at tt at both VIN ends.
 - The crossed corners (doc/crossed_corners.md) were run outside CI with each block's shortest bench. The fullrange, function and mismatch benches were not run there.
+- 38 of the 174 runs of `signoff run signoff/macsel.toml` take their operating point from ngspice's 1 ms transient fallback, because Newton iteration fails with the release sink's wide switch and cap (`doc/failures/operating_point.md`).
 - Line transients (steps on VIN), load edges faster than 1 us, and the monitor below 2 mA of load are not judged by any row.
 
 ## Rows that stay unmet
 
-Five rows of the table are missed, and each stays listed in `signoff/pending` with its worst figure, which is the one in the table. Their attempts are recorded in `doc/attempts/undershoot.md` and `doc/attempts/overshoot.md`.
+Three rows of the table are missed, and each stays listed in `signoff/pending` with its worst figure, which is the one in the table. Their attempts are recorded in `doc/attempts/undershoot.md` and `doc/attempts/overshoot.md`.
 
 | Row | Where it fails | Cause |
 |---|---|---|
 | undershoot | ss_hot at both VIN ends, ss_cold at 1.8 V | The dip path must stay gentler than the gate diode's transconductance to stay damped at 0.1 mA, and at ss_hot its mirror runs out of headroom near 45 uA of GATE current |
-| overshoot | seven of ten points, tt included | A release path strong enough for ss_hot rings at ff_cold, so the path is held back |
-| range_undershoot | every point | As for undershoot, from 0.1 mA, where the gate diode carries the least current. At ff_cold with VIN = 3.3 V the dip path's ringing grows into a limit cycle over the 20 mA plateau |
-| range_overshoot | every point | The release from 20 mA, and at ff_cold with VIN = 3.3 V the end of that limit cycle |
-| range_recovery | ff_cold at 3.3 V only | The same limit cycle |
+| range_undershoot | every point | As for undershoot, from 0.1 mA, where the gate diode carries the least current. At ff_cold with VIN = 3.3 V the dip path rings over the 20 mA plateau |
+| range_overshoot | ss_hot and ff_hot at both VIN ends | The release sink's switch is held near 9 mA by its gate drive, which its comparator's drain headroom bounds |
 
 The stretch row psrr_100k is missed at VIN = 1.8 V, where the pass array nears the triode region at 20 mA and the loop gain at 100 kHz is too low. A stretch row gates nothing.
 

@@ -19,7 +19,7 @@ PSRR is taken at 20 mA in the testbench of `benches/psrr.sp`, as the supply ripp
 | tt | 3.3 V | 100 kHz | 23.6 dB | 24.0 dB | -0.4 dB |
 | tt | 3.3 V | 10 MHz | 10.2 dB | 6.7 dB | 3.5 dB |
 | ss_hot | 1.8 V | 1 kHz | 46.5 dB | 43.6 dB | 2.8 dB |
-| ss_hot | 1.8 V | 100 kHz | 10.7 dB | 8.3 dB | 2.4 dB |
+| ss_hot | 1.8 V | 100 kHz | 10.7 dB | 8.4 dB | 2.4 dB |
 | ss_hot | 1.8 V | 10 MHz | 8.8 dB | 5.5 dB | 3.3 dB |
 | ss_hot | 3.3 V | 1 kHz | 56.8 dB | 57.4 dB | -0.6 dB |
 | ss_hot | 3.3 V | 100 kHz | 21.3 dB | 22.1 dB | -0.7 dB |
@@ -57,8 +57,8 @@ The model runs the whole profile. The transistors run the window from 280 us to 
 
 | Corner | VIN | Largest VOUT difference | At | RMS VOUT difference | Undershoot, model | Undershoot, transistors | Overshoot, model | Overshoot, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 V | -71.3 mV | 400.1 us | 2.9 mV | 416 mV | 408 mV | 502 mV | 465 mV |
-| tt | 3.3 V | -83.3 mV | 400.1 us | 3.5 mV | 358 mV | 346 mV | 454 mV | 433 mV |
+| tt | 1.8 V | -111.9 mV | 400.2 us | 8.3 mV | 416 mV | 408 mV | 338 mV | 244 mV |
+| tt | 3.3 V | -113.8 mV | 400.2 us | 7.7 mV | 358 mV | 346 mV | 335 mV | 234 mV |
 
 IMON is compared as its mean over the last 10 us before each edge of the window and before its end.
 
@@ -75,8 +75,8 @@ Over the whole profile the model gives the following. The VOUT error is the mean
 
 | Corner | VIN | Lowest VOUT | Highest VOUT | Worst settled VOUT error | Worst monitor error |
 |---|---|---|---|---|---|
-| tt | 1.8 V | 0.784 V | 1.702 V | 0.04 % | +0.61 % |
-| tt | 3.3 V | 0.842 V | 1.654 V | 0.04 % | +0.70 % |
+| tt | 1.8 V | 0.784 V | 1.538 V | 0.04 % | +0.61 % |
+| tt | 3.3 V | 0.842 V | 1.535 V | 0.04 % | +0.70 % |
 
 ![Load profile on the model, and the window on both](plots/profile.png)
 
@@ -89,9 +89,9 @@ The figures above come from these runs, made by the commands below. Time is the 
 
 | Record | Corner | VIN | Run folder | Result | Time |
 |---|---|---|---|---|---|
-| psrr_record | tt | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_1.8` | passed | 73 s |
-| psrr_record | tt | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_3.3` | passed | 82 s |
-| psrr_record | ss_hot | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_1.8` | passed | 52 s |
-| psrr_record | ss_hot | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_3.3` | passed | 63 s |
-| profile_record | tt | 1.8 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_1.8` | passed | 143 s |
-| profile_record | tt | 3.3 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_3.3` | passed | 156 s |
+| psrr_record | tt | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_1.8` | passed | 43 s |
+| psrr_record | tt | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/tt_vdd_3.3` | passed | 45 s |
+| psrr_record | ss_hot | 1.8 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_1.8` | passed | 42 s |
+| psrr_record | ss_hot | 3.3 V | `build/signoff/macsel_records.sim.psrr_record/spec/psrr_record/ss_hot_vdd_3.3` | passed | 51 s |
+| profile_record | tt | 1.8 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_1.8` | passed | 96 s |
+| profile_record | tt | 3.3 V | `build/signoff/macsel_records.sim.profile_record/spec/profile_record/tt_vdd_3.3` | passed | 123 s |

@@ -84,3 +84,12 @@ The 10 to 1 mA release now meets 250 mV at all ten points. The release from 20 m
 The same runs of attempt 23 give a phase margin of 46.2 deg (ff_hot, 0.1 mA, VIN = 3.3 V, and at least 51.8 deg at the other three corners from `signoff sim signoff/macsel.toml loop --corner ss_hot,ss_cold,ff_cold -j 3`), a ground current of 33.8 to 35.4 uA at tt, a monitor gain error of at most 5.7 % in the mismatch run (tt, VIN = 3.3 V, sample 6), and every row of the function, startup and model benches met. In the hand-run deck of ss_hot and VIN = 1.8 V, the sink draws 8 nA at rest.
 
 The next form to try for the release from 20 mA drives the switch's gate through a PMOS mirror from VIN, so that SD is no longer held at the comparator's drain headroom. The switch must then be 0.6 um long, because its gate can see VIN.
+
+The full `signoff run signoff/macsel.toml` of attempt 23 showed that 38 of its 174 runs take their operating point from the transient fallback, where attempt 11 needed none (doc/failures/operating_point.md). Two variants were run to find a sink without it, with `signoff sim -j 8 signoff/macsel.toml step fullrange dc --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` and, for attempt 25, `loop` and `monitor` as well, on the extracted core.
+
+| Attempt | Change from attempt 23 | 10 to 1 mA, worst | 20 to 0.1 mA, worst | Runs on the fallback |
+|---|---|---|---|---|
+| 24 | Switch 160 um as in attempt 11, cap 800 um | 1336 mV at ss_cold (3.3 V), ringing | 2043 mV at ss_cold (3.3 V), and VOUT 0.09 to 2.02 V after the edges at ff_cold (3.3 V) | not counted |
+| 25 | Cap 400 um (80 times) | 256 mV at ss_hot (1.8 V) | 488 mV at ss_hot (3.3 V) | 15 of the step, fullrange, dc, loop and monitor runs, mismatch samples included |
+
+Neither was kept. Attempt 23 stays the design, with the fallback recorded.

@@ -9,3 +9,11 @@ The DC-coupled transient paths that replaced the detectors, and the release sink
 **Fix.** The `[spice]` options of signoff/macsel.toml carry `rshunt=1e12`, a 1 TOhm conductance from every node to ground, which draws at most 3.3 pA. With it, Newton converged in every run of the whole `signoff run signoff/macsel.toml` at the five corners, and signoff's note on the fallback is gone. The 1 ms fallback stays as the last resort, so that a run whose Newton iteration fails starts from a settled circuit.
 
 At the crossed corner ss_bcs_cold (doc/crossed_corners.md) Newton still fails in four AC runs at VIN = 1.8 V, which use the fallback. Raising the number of gmin or source steps, itl1 of 500, a smaller pivot tolerance, other rshunt values and a `.nodeset` of VOUT alone did not make all four converge. KLU converged three of them, but it breaks `.noise`, so it is not used.
+
+## With the stronger release sink
+
+**Seen.** The release sink of overshoot attempt 23 (a 640 um switch over an 800 um cap device) brought the fallback back. In `signoff run signoff/macsel.toml` of the commit that carries this note, 38 of the 174 run folders took an operating point from it (4 dc, 3 fullrange, 1 ground, 6 loop, 6 senseloop, 4 step, 1 psrr and 10 monitor runs, 6 of those in the mismatch run, and 3 runs inside the model bench), mostly on the cold corners and at tt with VIN = 3.3 V. signoff notes it on every bench.
+
+**Cause.** Not found. In the dc bench at tt and VIN = 3.3 V, Newton, gmin stepping and source stepping all fail at the 0.1 mA start of the sweep with the 640 um switch and the 800 um cap together, and converge with either one at its attempt-11 size (160 um or 200 um). The two devices are in series from VOUT to VSS and both are off at rest, so their midpoint SY rests on the balance of two subthreshold leakages. A 0.9 MOhm rhigh from SY or from the sink's comparator drain SD to VSS did not help, nor did itl1 of 1000, 50 gmin and source steps, or a smaller gmin. With the cap at 400 um, the dc bench converged at tt but 15 runs of the five corners still fell back, and the overshoot was missed at ss_hot (256 mV). Those decks were run by hand from signoff's run folders and are not kept.
+
+**Fix.** None yet. The 1 ms fallback solves these runs from a settled circuit, and their figures agree with the runs made before the sink was widened wherever the sink does not act (DC regulation, loop gain and phase margin within 0.1 deg). The rows stay judged on them, and the note stays until the sink's midpoint is given a defined rest state.
