@@ -10,7 +10,6 @@ from pathlib import Path
 from measure.raw import MeasureError, format_figures, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = "ihp-sg13g2"
 FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|no such vector|cannot open", re.IGNORECASE)
 
 
@@ -33,23 +32,6 @@ def replace_line(lines, name, replacement):
         raise MeasureError(f"expected one element '{name}' in the bench, found {len(found)}")
     index = found[0]
     return lines[:index] + list(replacement) + lines[index + 1 :]
-
-
-def kit_osdi():
-    """The osdi lines of the PDK's own .spiceinit, with its paths filled in."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MeasureError("PDK_ROOT is not set")
-    path = Path(pdk_root) / KIT / "libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.split()[:1] == ["osdi"]:
-            lines.append(line.replace("$PDK_ROOT", pdk_root).replace("$PDK", KIT))
-    if not lines:
-        raise MeasureError(f"{path} holds no osdi line")
-    return lines
 
 
 class Bench:
@@ -76,26 +58,17 @@ class Bench:
         elapsed = time.monotonic() - self.started
         print(f"{self.prog}: {elapsed:6.0f} s: {message}", file=sys.stderr, flush=True)
 
-    def write_spiceinit(self, folder, osdi=()):
-        lines = ["set num_threads=1", *kit_osdi()]
-        lines += [f"osdi {path}" for path in osdi]
-        # Newton first; the transient fallback is the one that signoff gives every bench
-        lines.append("optran 1 1 1 50n 1m 0")
-        (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
     def model(self):
         """Fit the model at this corner, compile it beside the decks; return its instance lines."""
-        from model.fit import compile_model, fit_parameters, model_lines
+        from model.fit import compile_model, fit_parameters, model_lines, write_spiceinit
 
         workdir = self.folder / "fit"
-        workdir.mkdir(exist_ok=True)
-        self.write_spiceinit(workdir)
         self.log(f"fitting the model at {self.where}")
         parameters = fit_parameters(str(self.header), str(self.netlist), str(workdir), self.vdd)
         osdi = Path(compile_model(str(self.folder))).resolve()
         if not osdi.is_file():
             raise MeasureError(f"the model compiler left no {osdi}")
-        self.write_spiceinit(self.folder, [osdi])
+        write_spiceinit(self.folder, [osdi])
         self.log(f"compiled {osdi.name}")
         return model_lines(parameters)
 
