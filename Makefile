@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps gmid test sim layout extracted core-plot check plots records psrr-record profile-record plot-deps clean
+.PHONY: deps gmid test sim layout extracted core-plot check plots records psrr-record profile-record spread-record plot-deps clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -54,6 +54,12 @@ profile-record: plot-deps extracted
 records: plot-deps extracted
 	$(PSRR_RECORD); psrr=$$?; $(PROFILE_RECORD); profile=$$?; \
 	$(RECORD_PAGE) || exit 1; test $$psrr -eq 0 && test $$profile -eq 0
+
+# monitor spread by device group, kept out of CI; the page is written from whatever ran
+SPREAD_RECORD := signoff sim -j 2 $(RECORDS) monitor_spread --corner tt --samples 64 --at vdd=1.8,3.3
+
+spread-record: deps extracted
+	$(SPREAD_RECORD); status=$$?; $(PYTHON) scripts/spread.py || exit 1; exit $$status
 
 clean:
 	rm -rf build

@@ -3,9 +3,39 @@
 import argparse
 
 from measure.raw import MeasureError, log, read_raw, run_cli, run_folder
-from measure.transient import add_edge_arguments, parse_value, waveform, window_max, window_mean, window_min
+from measure.transient import add_edge_arguments, parse_value, segment, waveform, window_max, window_mean, window_min
 
 PROG = "measure.fullrange"
+RINGING_BAND = 25e-3
+
+
+def ringing_count(time, vout, start, stop, settled, band=RINGING_BAND):
+    """Number of VOUT extrema from START to STOP that lie more than BAND from SETTLED.
+
+    An extremum is a turn of VOUT by at least BAND, so a wiggle smaller than the
+    band on a monotonic recovery is no extremum. A last excursion that has not
+    turned back by STOP counts as an extremum too.
+    """
+    if band <= 0:
+        raise MeasureError("the ringing band must be positive")
+    deviation = segment(time, vout, start, stop, "ringing window")[1] - settled
+    extrema = []
+    direction = 0
+    high = low = deviation[0]
+    for value in deviation:
+        if direction >= 0 and value > high:
+            high = value
+        if direction <= 0 and value < low:
+            low = value
+        if direction >= 0 and high - value >= band:
+            extrema.append(high)
+            direction, low = -1, value
+        elif direction <= 0 and value - low >= band:
+            extrema.append(low)
+            direction, high = 1, value
+    if direction:
+        extrema.append(high if direction > 0 else low)
+    return sum(1 for value in extrema if abs(value) > band)
 
 
 def range_figures(time, vout, rise, rise_end, fall, fall_end, recover, tail, pre=1e-6):
@@ -15,6 +45,9 @@ def range_figures(time, vout, rise, rise_end, fall, fall_end, recover, tail, pre
     edge. recovery_v holds the lowest and highest VOUT from RECOVER after the
     start of each edge to the next edge (or the end of the record), rise first.
     ripple_mv is the peak-to-peak VOUT over the last TAIL of the record.
+    ringing_count is the larger of the two edges' counts of extrema more than
+    25 mV from the value each edge settles to: the mean over PRE before the
+    release for the rising edge, and the mean over the last TAIL for the release.
     """
     if not (rise < rise_end <= fall < fall_end):
         raise MeasureError(
@@ -52,11 +85,17 @@ def range_figures(time, vout, rise, rise_end, fall, fall_end, recover, tail, pre
 
     last_low = window_min(time, vout, end - tail, end, "tail")
     last_high = window_max(time, vout, end - tail, end, "tail")
+    settled_fall = window_mean(time, vout, end - tail, end, "tail")
+    ringing = max(
+        ringing_count(time, vout, rise, fall, before_fall),
+        ringing_count(time, vout, fall, end, settled_fall),
+    )
     return {
         "undershoot_mv": 1e3 * (before_rise - low),
         "overshoot_mv": 1e3 * (high - before_fall),
         "recovery_v": recovery,
         "ripple_mv": 1e3 * (last_high - last_low),
+        "ringing_count": ringing,
     }
 
 
@@ -83,6 +122,7 @@ def compute(argv=None):
     lines = [("undershoot_mv", figures["undershoot_mv"]), ("overshoot_mv", figures["overshoot_mv"])]
     lines += [("recovery_v", value) for value in figures["recovery_v"]]
     lines.append(("ripple_mv", figures["ripple_mv"]))
+    lines.append(("ringing_count", figures["ringing_count"]))
     return lines
 
 

@@ -7,7 +7,7 @@ import pytest
 from cli import run_measure
 
 from measure import fullrange
-from measure.fullrange import range_figures
+from measure.fullrange import range_figures, ringing_count
 from measure.raw import MeasureError, write_raw
 
 FIGURE_LINE = re.compile(r"^\s*\S+\s*=\s*\S+\s*$", re.M)
@@ -41,6 +41,17 @@ def build(dip, dip_tau, bump, bump_tau, ripple=0.0, seed=1):
     v = V0 - pulse(t, RISE, dip, dip_tau) + pulse(t, FALL, bump, bump_tau)
     v = v + ripple * np.sin(2 * np.pi * 1e6 * t) * (t > FALL + 100e-6)
     return t, v
+
+
+def ring(t, start, first, ratio, frequency=2e6):
+    """A damped sine after START whose extrema alternate in sign and fall by RATIO each,
+    the first (negative) one FIRST deep."""
+    omega = 2 * np.pi * frequency
+    alpha = -np.log(ratio) * omega / np.pi
+    peak = np.arctan(omega / alpha) / omega
+    scale = first / (np.exp(-alpha * peak) * np.sin(omega * peak))
+    x = np.maximum(np.asarray(t) - start, 0.0)
+    return -scale * np.exp(-alpha * x) * np.sin(omega * x)
 
 
 def figures(t, v):
@@ -96,6 +107,44 @@ def test_settled_tail_has_no_ripple():
     assert figures(t, v)["ripple_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("ratio, count", [(0.4, 3), (0.55, 4)])
+def test_damped_ring_counts_its_extrema_beyond_25_mv(ratio, count):
+    # Extrema of 200, 80, 32 and 12.8 mV give 3; 200, 110, 60.5, 33.3 and 18.3 mV give 4.
+    t = time_axis()
+    v = V0 + ring(t, RISE, 0.200, ratio)
+    assert ringing_count(t, v, RISE, FALL, V0) == count
+
+
+def test_worst_edge_is_printed_in_either_order():
+    t = time_axis()
+    rings_on_rise = V0 + ring(t, RISE, 0.200, 0.55) - ring(t, FALL, 0.200, 0.4)
+    rings_on_fall = V0 + ring(t, RISE, 0.200, 0.4) - ring(t, FALL, 0.200, 0.55)
+    assert figures(t, rings_on_rise)["ringing_count"] == 4
+    assert figures(t, rings_on_fall)["ringing_count"] == 4
+
+
+def test_response_without_ringing_has_one_extremum_an_edge():
+    t, v = build(0.200, 2e-6, 0.120, 3e-6)
+    assert figures(t, v)["ringing_count"] == 1
+    t, v = build(0.020, 2e-6, 0.010, 3e-6)
+    assert figures(t, v)["ringing_count"] == 0
+
+
+def test_wiggle_on_a_monotonic_recovery_is_no_extremum():
+    # 10 mV of 5 MHz on the recovery turns VOUT by less than 25 mV, so only the dip counts.
+    t, v = build(0.200, 2e-6, 0.0, 2e-6)
+    wiggle = 0.005 * np.sin(2 * np.pi * 5e6 * t) * ((t > RISE + 3e-6) & (t < RISE + 6e-6))
+    assert figures(t, v + wiggle)["ringing_count"] == 1
+
+
+def test_ringing_is_judged_against_the_settled_value():
+    # A ring about 1.15 V reads 3 against 1.15 V, and more against a wrong 1.2 V.
+    t = time_axis()
+    v = 1.15 + ring(t, RISE, 0.200, 0.4)
+    assert ringing_count(t, v, RISE, FALL, 1.15) == 3
+    assert ringing_count(t, v, RISE, FALL, 1.2) > 3
+
+
 def test_windows_that_do_not_fit_fail():
     t, v = build(0.1, 2e-6, 0.1, 2e-6)
     with pytest.raises(MeasureError, match="out of order"):
@@ -122,11 +171,12 @@ def test_cli_prints_every_figure_in_order(tmp_path):
     assert run.returncode == 0, run.stderr
     pairs = [line.split(" = ") for line in run.stdout.splitlines()]
     names = [name for name, _ in pairs]
-    assert names == ["undershoot_mv", "overshoot_mv"] + ["recovery_v"] * 4 + ["ripple_mv"]
+    assert names == ["undershoot_mv", "overshoot_mv"] + ["recovery_v"] * 4 + ["ripple_mv", "ringing_count"]
     values = [float(value) for _, value in pairs]
     assert values[0] == pytest.approx(200.0, rel=1e-4)
     assert values[1] == pytest.approx(120.0, rel=1e-4)
     assert values[6] == pytest.approx(4.0, rel=1e-3)
+    assert values[7] == 1
 
 
 def test_cli_reads_the_dir_option(tmp_path, capsys, monkeypatch):
@@ -147,11 +197,14 @@ def test_cli_reads_the_dir_option(tmp_path, capsys, monkeypatch):
         ("garbled", "header lacks"),
         ("missing-vector", "vector 'v(vout)' not found"),
         ("short-record", "record ends"),
+        ("not-finite", "non-finite"),
     ],
 )
 def test_cli_failures_print_no_figure(damage, message, tmp_path):
     t, v = build(0.200, 2e-6, 0.120, 3e-6)
     keep = t < 180e-6 if damage == "short-record" else np.ones(len(t), bool)
+    if damage == "not-finite":
+        v = np.where((t > 60e-6) & (t < 61e-6), np.nan, v)
     path = write(tmp_path, t[keep], v[keep], "v(out)" if damage == "missing-vector" else "v(vout)")
     if damage == "missing-file":
         path.unlink()
