@@ -29,6 +29,10 @@ NAMES = {
 }
 
 
+def milliamperes(load):
+    return load.replace("m", " mA")
+
+
 def read_runs(folder):
     """[(name, sample, vdd, figures)] of every sample run; an error for any failed or odd folder."""
     folder = Path(folder)
@@ -97,7 +101,7 @@ def page(runs):
         "mismatched and once for each group with mismatch on that group alone. "
         f"Each sigma is taken over the {2 * len(runs)} values of its load.",
         "",
-        "| Group | " + " | ".join(f"Sigma at {load}A" for load, _ in LOADS) + " |",
+        "| Group | " + " | ".join(f"Sigma at {milliamperes(load)}" for load, _ in LOADS) + " |",
         "|---|" + "---|" * len(LOADS),
     ]
     for group in ("all", *GROUPS):
@@ -107,14 +111,14 @@ def page(runs):
         f"{np.sqrt(sum(table[group][load][1] ** 2 for group in GROUPS)):.2f} %" for load, _ in LOADS
     )
     lines.append(f"| Root sum of the groups | {root_sum} |")
-    means = ", ".join(f"{table['all'][load][0]:+.2f} % at {load}A" for load, _ in LOADS)
+    means = ", ".join(f"{table['all'][load][0]:+.2f} % at {milliamperes(load)}" for load, _ in LOADS)
     value, folder, load = worst_error(runs)
     sink_rest = values(runs, "sink_ua_rest", 1)
     sink_loaded = np.concatenate([values(runs, f"sink_ua_{load}", 1) for load, _ in LOADS])
     lines += [
         "",
         f"The mean error with every device mismatched is {means}. "
-        f"The largest is {value:+.2f} % at {load}A in {folder}.",
+        f"The largest is {value:+.2f} % at {milliamperes(load)} in {folder}.",
         "",
         "| Current drawn at rest (0.1 mA load) | Least | Greatest |",
         "|---|---|---|",
