@@ -8,3 +8,11 @@ The specification's limit is a monitor gain error within 10 % in the fixed-seed 
 | 2 | Two 6 um x 0.5 um sense fingers as separate instances, pass as ten instances of 50 such fingers, 1000 um2 NMOS mirror at 5 um, 640 um2 PMOS mirror at 2 um | 1.5 % | 0.7 % | 5.8 % | 48.3 deg |
 
 Before attempt 2 the sources of the spread were separated in ngspice decks run by hand on the core, the monitor mirror and the bias alone, with VOUT held at 1.2 V and mismatch enabled on one group of devices at a time (24 seeds each, 2 mA). The sense finger gave 2.2 %, the pass drawn as one instance 1.1 %, the NMOS mirror 1.5 % and the PMOS mirror 1.2 %. The sense finger's threshold term (1.84 mV at gm/ID 11) is the one that attempt 2 leaves in place, because only a larger or longer array would reduce it, and both raise C_G.
+
+## Spread of the full design by device group
+
+The full design's 16-sample run (core extracted, attempt 2's sense path) spread 2.7 % sigma at 2 mA and 1.3 % at 20 mA, twice the figures of attempt 2's own 16 seeds. `make spread-record` attributes it again with 64 fixed seeds at tt and both VIN ends, running the monitor once with every device mismatched and once for each device group with mismatch on that group alone (the kit's `mm_ok` switch of every other instance set to 0). Its results are in `doc/monitor_spread.md`, written by `scripts/spread.py`.
+
+With every device mismatched the sigma is 2.65 % at 2 mA and 1.22 % at 20 mA, and the largest error is +7.16 % at 2 mA. The sense fingers alone give 2.68 % and 1.12 %, and the NMOS mirror, the PMOS mirror and the pass array 0.4 to 0.6 % each, so the root sum of the groups matches the whole within the spread of a 64-sample estimate. The 16-sample spread was therefore real, and the 1.5 % of attempt 2 was a low draw of 16 seeds. The sense fingers' threshold and length terms dominate (about 2.1 % and 1.5 % at 2 mA in the plan's table), and they fall with gm/ID toward 20 mA, as a two-point trim needs.
+
+No standing current from VOUT reads as load. The release sink draws at most 0.02 uA from VOUT at rest and 0.018 uA from 2 to 20 mA in any of the 128 runs, under 0.001 % of the 2 mA reading, because its dead zone of 1.5 times the comparator's rest current exceeds the offset of every sample.
