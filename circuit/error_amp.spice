@@ -1,6 +1,6 @@
 * MACSEL error amplifier and gate driver
 
-.subckt error_amp VIN VSS VREF VFB GATE PB NB NCAS PCAS VREFS COPY
+.subckt error_amp VIN VSS VREF VFB GATE PB NB NCAS PCAS VREFS COPY NZ
 
 * tail
 XM0 TAIL PB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -46,81 +46,6 @@ XM10 N1 PCAS PS8 VIN sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XRZ N1 NZ VSS rppd w=1u l=140u
 XCZ NZ VSS cap_cmim w=155u l=155u
 XCN1 N1 VSS cparasitic c=20f
-
-* dip path: slow enable
-* NBS reaches NB about 80 us after the bias starts, so the dip path stays off until
-* VOUT has followed the soft start
-XRUB NB NBS VSS rhigh w=0.5u l=340u
-XCUB NBS VSS cap_cmim w=140u l=140u
-
-* dip path: reference follower
-* shunt sized to source the comparator's full current from US = VREFS + VSG
-XMUF US UX VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* follower at 0.12 uA, a quarter of the comparator's width
-XMUA UZ VREFS US US sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* fold sink, 1/8 of the bias unit, from the slow enable
-XMUS UZ NBS VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* folding cascode
-XMUG UX NCAS UZ VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* shunt gate pull-up, 1/32 of the unit, leaves the follower 0.12 uA
-XMUP UX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* dip path: comparator and dead zone
-* 10 kOhm bounds the slope near 2 mS at GATE per volt of VFB
-XRUC US UR VSS rppd w=1u l=38u
-* four followers wide, so it rests at 0.5 uA
-XMUC UD VFB UR UR sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 1.25 times the comparator's rest current sets the dead zone
-XMUK UD NB VSS VSS sg13_hv_nmos w=1.83u l=2u as=0.6222p ad=0.6222p ps=4.34u pd=4.34u
-* diode for the current above the dead zone
-XMUM UD UD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* dip path: outputs
-* 20 times the diode, sinks up to about 100 uA from GATE
-XMUO GATE UD VSS VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* 4 times the diode into the NZ feed mirror, a fifth of the GATE current
-XMUZ UP UD VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* feed mirror diode
-XMUQ UP UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* XMUU holds UP at VIN while XMUZ is off, so the feed XMUN rests at VSG = 0 and leaks
-* nothing into Cz. XMUZ must outsink its 80 nA before the feed conducts.
-XMUU UP PB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* feed into Cz, equal to its diode
-XMUN NZ UP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* release path: feedback follower
-* shunt as in the dip path
-XMOF OS OX VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* follower on VFB at 0.12 uA
-XMOA OZ VFB OS OS sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* fold sink, 1/8 of the unit
-XMOS OZ NB VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* folding cascode
-XMOG OX NCAS OZ VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* shunt gate pull-up, 1/32 of the unit
-XMOP OX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* release path: comparator and dead zone
-* 10 kOhm, with half the dip path's mirror gain, bounds the slope near 1 mS
-XROC OS OR VSS rppd w=1u l=38u
-* compares VREFS with the shifted VFB, rests at 0.5 uA
-XMOC OD VREFS OR OR sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 1.25 times the rest current sets the dead zone
-XMOK OD NB VSS VSS sg13_hv_nmos w=1.83u l=2u as=0.6222p ad=0.6222p ps=4.34u pd=4.34u
-* diode for the current above the dead zone
-XMOM OD OD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* release path: outputs
-* twice the diode out of Cz, a fifth of the GATE current
-XMOZ NZ OD VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* equal to the diode, into the PMOS mirror
-XMOE OP OD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* PMOS mirror diode
-XMOQ OP OP VIN VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* holds XMOR off while XMOE is off
-XMOU OP PB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 10 times the diode, sources up to about 100 uA into GATE
-XMOR GATE OP VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * driver copy
 * a tenth of XMD with ten times XRD, drawn through the release sink's mirror
