@@ -15,7 +15,7 @@ VREF -[10k]-+--[soft start]--+ VREFS                VIN -----+-------------+----
 [bias: beta multiplier, start-up, cascode biases] feeds every block
 ```
 
-The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths compare VFB with the soft-started reference VREFS through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
+The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference VREFS through PMOS comparators. Each comparator feeds a low-voltage input held near 0.25 V by a common-gate NMOS, and a capacitor from VSNS adds a lead on the falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
 
 ## Results
 
@@ -53,7 +53,7 @@ The table lists every row of `signoff/macsel.limits.toml` and the project's own 
 | core_ratio | -10 to 10 % | -0.04245 % | ff_cold iload=2m vdd=3.3 | extracted | met |
 <!-- end of results -->
 
-The undershoot rows are the open part of the design. The dip path must stay gentler than the gate diode's transconductance to stay damped at 0.1 mA, and at ss_hot it runs out of headroom, so the 1 to 10 mA step misses at ss_hot and at ss_cold with VIN = 1.8 V, and the 0.1 to 20 mA step misses everywhere. The release sink holds the 10 to 1 mA overshoot within its row at every corner, but the release from 20 mA still overshoots at ss_hot and ff_hot. The attempts are recorded in `doc/attempts/`. The phase margin at 0.1 mA on ff_hot is the tightest stability row, and PSRR at 1 kHz is lowest at VIN = 1.8 V on ss_hot, where the pass array nears the triode region. Since the release sink was widened, 38 of the 174 runs take their operating point from ngspice's transient fallback, which signoff notes on every bench (`doc/failures/operating_point.md`).
+The step across the whole load range is the open part of the design. With the third form of the transient paths (`doc/transient.md`), `signoff sim signoff/macsel.toml step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` meets the specification's undershoot at every corner and both VIN ends (208 mV at worst, ss_hot with VIN = 1.8 V), but the 0.1 to 20 mA step still reaches 364 mV under (ss_hot, 1.8 V) and the release from 20 mA 430 mV over (ss_hot, 3.3 V). A lead large enough for the light-load start costs the margin of the path's loop at 20 mA, and the release path cannot turn the driver off within the edge; the attempts are recorded in `doc/attempts/`. The table above comes from the run before the third form and has not been regenerated. The phase margin at 0.1 mA on ff_hot is the tightest stability row, and PSRR at 1 kHz is lowest at VIN = 1.8 V on ss_hot, where the pass array nears the triode region. With the third form, Newton finds the operating point of every nominal run, and 4 runs of the monitor's mismatch samples at ss_cold with VIN = 1.8 V still take theirs from ngspice's transient fallback (`doc/failures/operating_point.md`).
 
 ## Use
 

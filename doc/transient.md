@@ -50,3 +50,63 @@ Extra conductance g_x at GATE while a path acts lowers the pass current that eac
 ## Headroom of the dip path
 
 At ss_hot with VIN = 1.8 V, GATE sits at 0.87 V at 10 mA and 0.70 V at 20 mA, so an NMOS sink on GATE has room. The comparator is the tight part. A PMOS on VFB has its source at 0.6 V plus its VSG, about 0.53 V at gm/ID 15 and L = 0.5 um on the ss125 tables (`python3 scripts/gmid.py lookup pmos 0.5 15 --corner ss125 --vds 0.2`), so near 1.13 V before any degeneration. An NMOS diode under it needs 0.65 V at gm/ID 15 (nmos, 0.5 um, ss125) and more at the densities of a narrow diode, so a diode input leaves the comparator about 0.3 V, less the drop across a degeneration resistor. The second form had 0.09 V left at the end of the edge and saturated near 45 uA at GATE. A current input held near 0.2 to 0.3 V (the source of a folded common-gate NMOS) leaves the comparator about 0.8 V at that corner.
+
+## Third form: a lead from VSNS
+
+The paths live in `circuit/transient_paths.spice`. Each has a proportional comparator on VFB against VREFS, as before, but its drain goes into a low-voltage input: the source of a common-gate NMOS (XDH, XRH) whose gate bias VC is a replica VGS plus 0.25 V, so the input sits near 0.25 V on every corner. A dead-zone sink (XDK, XRK) takes the comparator's rest current and the lead's standing current with half a bias unit to spare, so at rest the input falls low, the common gate pulls its drain (DG, RG) down, and the shunt and the output mirrors are off. Once the input receives more than the sink takes, the common gate holds it, and the shunt (XDN, XRN) carries the surplus, which is mirrored 20 times onto GATE. The dip path puts twice its GATE current into Cz and the release path takes half of its GATE current out of Cz, so that the amplifier's driver takes over within the edge.
+
+The lead is a capacitor from VSNS into the source of a common-gate device held by two bias units. On the dip side a falling VOUT pulls current out of DL, and the PMOS mirror XDLP and XDB passes it into DG. On the release side a rising VOUT pushes current into RL, and the PMOS common gate XRLG passes it into RG. The lead's own two units feed the input's common gate, so every start of a path charges its output gates with them. The slow enable of the dip path and the common-gate bias are in the same block. The error amplifier keeps the amplifier, soft start, Rz-Cz, the driver, its copy and the gate diode.
+
+| Quantity | Dip path | Release path |
+|---|---|---|
+| Comparator source resistor | 60 kOhm | 80 kOhm |
+| Comparator rest current | 0.2 to 0.5 uA | 0.2 to 0.5 uA |
+| Full slope at GATE (about 5 uA above the dead zone) | 0.29 mS per volt of VFB | 0.22 mS per volt of VFB |
+| Lead capacitor C_L, times the output gain k = 20 | 0.25 pF, 5 pF | 0.15 pF, 3 pF |
+| Lead's standing current | two bias units (2 to 4 uA) | two bias units |
+| Cz feed | twice the GATE current into Cz | half the GATE current out of Cz |
+
+With the lead, the path's GATE current per volt of VOUT is g(s) = beta g_P + s k C_L / (1 + s / w_L), where w_L is the lead input's transconductance over C_L, so
+
+T_path(s) = 100 beta g_P (1 + s / w_z) gm_D / (s C_OUT (gm_D + s C_G)), with w_z = beta g_P / (k C_L),
+
+below w_L. For the dip path beta g_P is 0.145 mS and k C_L is 5 pF, so the zero sits at 4.6 MHz, and the lead acts on VOUT like 500 pF. The zero is below the gate pole from about 2 mA upward, and four to eight times above it at 0.1 mA. By hand, on ff_hot at 0.1 mA (gate pole 0.59 MHz), the loop crosses over near 2.3 MHz with 180 - 90 - 76 + 27 = 41 deg before the path's own poles. At 20 mA the lead alone has a flat gain of 100 k C_L / C_OUT = 2 up to the gate pole (19 to 24 MHz), so the loop crosses over near 1.7 times the gate pole, where the lead's input pole (near 30 MHz with two units at 125 C) and the output mirror sit; the margin there rests on those poles. The release path, at 0.11 mS and 3 pF, has its zero at 5.8 MHz.
+
+The AC decks `paths/dip.sp` and `paths/release.sp` instantiate the blocks one by one, hold N1 at the value it takes with the main loop closed, return the path's GATE current through a current source at GATE, offset the paths' reference until VFB is back at 0.6 V with the path conducting 30 uA and then 100 uA, and inject at VSNS as `benches/loop.sp` does. Each prints the offset the path needed, the margin of VDS over VDSAT of the comparator, the input's common gate, the shunt, the output and the mirror devices, and the phase margin and crossover of each point through `python3 -m measure.loop`. Because N1 is held, the Cz feed has no effect in these decks; its zero (feed ratio times the driver's gm over Cz) lies near 4 MHz at 10 mA for the dip path, below a fifth of the crossover there (doc/failures/feed_ringing.md). The figures come from
+
+`signoff sim paths/paths.toml dip release --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=100u,1m,20m -j 2` (6 min 51 s).
+
+| Corner | Load | Dip, 30 uA | Dip, 100 uA | Release, 30 uA | Release, 100 uA |
+|---|---|---|---|---|---|
+| tt | 0.1 mA | 56.6 deg | 59.8 deg | 48.5 deg | 52.7 deg |
+| tt | 1 mA | 72.8 deg | 73.9 deg | 78.0 deg | 81.1 deg |
+| tt | 20 mA | 62.0 deg | 57.0 deg | 79.5 deg | 109.6 deg |
+| ss_hot | 0.1 mA | 56.7 deg | 60.1 deg | 49.0 deg | 64.0 deg |
+| ss_hot | 1 mA | 72.1 deg | 70.8 deg | 82.9 deg | 86.6 deg |
+| ss_hot | 20 mA | 71.7 deg | 59.1 deg | 136.6 deg | 106.2 deg |
+| ss_cold | 0.1 mA | 66.3 deg | 71.1 deg | 56.9 deg | 58.2 deg |
+| ss_cold | 1 mA | 89.8 deg | 87.8 deg | 86.7 deg | 90.2 deg |
+| ss_cold | 20 mA | 111.4 deg | 87.0 deg | 103.2 deg | 92.0 deg |
+| ff_cold | 0.1 mA | 55.0 deg | 58.5 deg | 47.5 deg | 48.5 deg |
+| ff_cold | 1 mA | 72.7 deg | 76.3 deg | 65.4 deg | 75.9 deg |
+| ff_cold | 20 mA | 66.8 deg | 69.4 deg | 48.4 deg | 85.9 deg |
+| ff_hot | 0.1 mA | 47.7 deg | 51.3 deg | 42.0 deg | 70.0 deg |
+| ff_hot | 1 mA | 58.8 deg | 62.3 deg | 68.8 deg | 73.5 deg |
+| ff_hot | 20 mA | 41.4 deg | 35.3 deg | 70.6 deg | 91.4 deg |
+
+Both paths keep 45 deg at every point but two: the dip path at 20 mA on ff_hot (35.3 deg, crossing over at 31 MHz) and the release path at 0.1 mA on ff_hot with 30 uA (42.0 deg). At 20 mA the release path reached only 47 to 75 uA within the deck's two offset steps where 100 uA was asked, and its figures are taken there. A larger lead raises the first and a smaller one the second, and the variants that trade them are recorded in doc/attempts/undershoot.md and doc/attempts/overshoot.md with the calculation that bounds this form.
+
+### Headroom of the dip path
+
+At ss_hot with VIN = 1.8 V the dip path delivers 100 uA at GATE with its comparator offset by 491 mV at VFB (0.1 mA load) to 521 mV (20 mA), and every device of the path stays in saturation. The margins of VDS over VDSAT at 100 uA are below; they come from the same run.
+
+| Device | Role | Margin at 100 uA, ss_hot, 1.8 V |
+|---|---|---|
+| XDC | comparator | 0.70 V (VSD 0.85 V) |
+| XDH | input common gate | 0.28 V |
+| XDN | shunt | 0.05 to 0.06 V |
+| XDK | dead-zone sink | 0.10 V |
+| XDB | lead mirror into DG | 0.77 to 0.78 V |
+| XDO | output onto GATE | 0.45 V at 20 mA, 1.08 V at 0.1 mA |
+
+The tightest is the shunt, whose drain is the input node itself; on ff_hot it keeps 9 to 14 mV at 100 uA.

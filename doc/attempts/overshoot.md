@@ -93,3 +93,29 @@ The full `signoff run signoff/macsel.toml` of attempt 23 showed that 38 of its 1
 | 25 | Cap 400 um (80 times) | 256 mV at ss_hot (1.8 V) | 488 mV at ss_hot (3.3 V) | 15 of the step, fullrange, dc, loop and monitor runs, mismatch samples included |
 
 Neither was kept. Attempt 23 stays the design, with the fallback recorded.
+
+## Third form: a lead from VSNS
+
+The release path of the third form (`circuit/transient_paths.spice`) compares VREFS with the shifted VFB as before, but its comparator feeds a low-voltage input near 0.25 V, a capacitor from VSNS pushes current into the source of a PMOS common gate that feeds the input's common gate, and the shunt above the dead zone drives the PMOS mirror onto GATE and takes half the GATE current out of Cz. The release sink is unchanged. The variants were run in the same hand-run copies of the step and fullrange decks as undershoot attempts 16 to 30, whose dip paths they share; the 10 to 1 mA figure is the step bench's overshoot at ss_hot with VIN = 1.8 V, and the other columns are the 20 to 0.1 mA release at ff_cold with VIN = 3.3 V.
+
+| Attempt | Release path | Dip path | 10 to 1 mA, ss_hot, 1.8 V | 20 to 0.1 mA, ff_cold, 3.3 V: over, extrema after the release |
+|---|---|---|---|---|
+| 26 | 40 kOhm, lead 0.2 pF at one unit, PMOS mirror 4 um to 40 um | undershoot attempt 22 | not read | 164.0 mV, 50, in bursts at 5 MHz and at the start at 25 MHz |
+| 27 | 80 kOhm, lead 0.1 pF | attempts 23 to 28 | not read | 218.9 to 219.7 mV, 13 to 15 |
+| 28 | Attempt 27 with the feed out of Cz twice the GATE current and a 0.15 pF lead | attempt 28 | not read | 248.3 mV, 77 |
+| 29 | Attempt 28 with 40 kOhm | attempt 28 | not read | 180.6 mV, 74 |
+| 30 | Attempt 27 with the lead at two units, a dense PMOS mirror (2 um to 20 um) and a 0.15 pF lead (the design) | attempt 29 | 229.1 mV | 203.4 mV, 7 |
+
+With attempt 30, `signoff sim signoff/macsel.toml step --corner ss_hot --at vdd=1.8` gives 229.1 mV of overshoot, and the four mismatch samples of `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 2` give 192.8 to 247.6 mV with 7 to 39 extrema after the release (doc/attempts/undershoot.md). The ringing that remains starts as the release path leaves its dead zone while the driver still sinks 200 uA, at 20 to 25 MHz, and decays within 3 us. A stronger feed out of Cz turns the driver off sooner but rings with it (doc/failures/feed_ringing.md).
+
+The five corners of attempt 30 come from the same run as undershoot attempt 29. The 10 to 1 mA release stays within 250 mV at all ten points, and the release from 20 mA misses it at seven.
+
+| Corner | 10 to 1 mA, 1.8 V | 10 to 1 mA, 3.3 V | 20 to 0.1 mA, 1.8 V | 20 to 0.1 mA, 3.3 V |
+|---|---|---|---|---|
+| tt | 192.1 mV | 196.3 mV | 269.1 mV | 258.9 mV |
+| ss_hot | 229.1 mV | 230.9 mV | 406.6 mV | 429.6 mV |
+| ss_cold | 178.0 mV | 180.6 mV | 254.5 mV | 239.2 mV |
+| ff_cold | 161.8 mV | 166.0 mV | 215.3 mV | 203.4 mV |
+| ff_hot | 196.0 mV | 201.0 mV | 343.4 mV | 344.2 mV |
+
+At ss_hot the release from 20 mA is now worse than with the second form (382 mV). The release path reaches 100 uA at GATE only with about 0.5 V of error at VFB, and the driver keeps sinking 200 uA until Cz has moved, so the sink takes the excess as before.

@@ -117,3 +117,51 @@ With attempt 15 the 1 to 10 mA step was still missed at ss_hot (1.8 V) and ss_co
 Attempt 15 was not kept. With the release sink that is now in the design, it meets no row that the design misses, it makes the 1 to 10 mA step worse at ss_cold, it leaves the model's agreement 1.5 points inside its 20 % limit at ff_cold, and it brings back the transient fallback for one operating point. Its damping at ff_cold also rests on the narrow-width behaviour of the mirror. The release sink of overshoot attempt 23 (doc/attempts/overshoot.md), which is in the design, removes the limit cycle's effect on recovery with attempt 13's dip path: `signoff sim -j 4 --out build/signoff/ffcold_mismatch signoff/macsel.toml fullrange --corner ff_cold --samples 4 --at vdd=3.3` (4 min 22 s, while another run shared the machine) gives VOUT within 1.196 to 1.231 V 50 us after every edge and under 0.5 uV of ripple at 0.1 mA in every sample, although the step to 20 mA still rings to 1193 mV in one of them.
 
 The next form to try keeps the followers' bias fixed, so that the internal nodes stay fast, and scales only the current that reaches GATE with a copy of the gate diode's current, for example through a translinear multiplier ahead of the output mirror, with a floor so that the path still acts at 0.1 mA. It should also set the path's slope by matched devices, so that its damping at ff_cold does not rest on the mirror's narrow-width behaviour. This form was not tried.
+
+## Third form: a lead from VSNS
+
+The third form (`circuit/transient_paths.spice`, doc/transient.md) moves the dip and release paths out of the error amplifier. Each path has a proportional comparator on VFB against VREFS, a low-voltage input held near 0.25 V by a common-gate NMOS and a shunt that takes the current above a dead zone, and a lead: a capacitor from VSNS into the source of a common-gate device that carries two bias units. The dip path's lead passes its current through a PMOS mirror into the input's common gate, and the release path's lead feeds its common gate directly. Each path also feeds Cz.
+
+Each variant below was simulated in hand-run copies of the run folders that `signoff sim signoff/macsel.toml step --corner ss_hot --at vdd=1.8` and `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3` wrote, with the variant's `transient_paths` swapped into the cells and the path nodes saved; the step copy ran to 30 us. Those copies are not kept. The figures are the two bounding points: undershoot of the 1 to 10 mA step at ss_hot with VIN = 1.8 V, and undershoot, overshoot and the count of VOUT extrema more than 25 mV from the settled value after the rising and the falling edge of the 0.1 to 20 mA profile at ff_cold with VIN = 3.3 V (counted from the waveform, every local extremum). Attempts 16, 18 and 28 were also run through `signoff sim` with the commands above.
+
+| Attempt | Dip path | 1 to 10 mA, ss_hot, 1.8 V | 0.1 to 20 mA, ff_cold, 3.3 V: under, over, extrema |
+|---|---|---|---|
+| 16 | First wiring: common gates on NCAS with 1 uA, 20 kOhm, lead 0.25 pF through its own mirror into DI, output gain 20 in weak inversion, feed half the GATE current | 268.8 mV | not run |
+| 17 | Attempt 16 with the feed twice the GATE current through a feed device four times wider | 303 mV, lowest 170 ns after the edge began | not run |
+| 18 | Attempt 16 with the common gate at 4 uA and four times wider | 265.7 mV | 213.4 mV, 245.0 mV, not counted |
+| 19 | Lead at 4 uA, 40 kOhm, feed twice the GATE current | 219.2 mV | VOUT rested at 1.37 V (doc/failures/low_voltage_input_rest.md) |
+| 20 | Attempt 19 with 20 kOhm | 184.1 mV | as attempt 19 |
+| 21 | Common gates on their own bias VC, 40 kOhm, sinks 4 um long | 425.7 mV | 356.8 mV, 428.9 mV, 1 and 80 |
+| 22 | Sinks 2 um long in whole bias units; the lead's mirror feeds the common gate (one unit); dense output devices; leads 0.2 pF; 40 kOhm in both paths | 193.9 mV | 232.8 mV, 164.0 mV, 3 and 50 |
+| 23 | 60 kOhm in the dip path, 80 kOhm and a 0.1 pF lead in the release path, dip feed four times the GATE current | 221.3 mV | 258.4 mV, 219.7 mV, 21 and 13 |
+| 24 | Attempt 23 with a 0.3 pF dip lead | 179.1 mV | 211.0 mV, 219.5 mV, 25 and 13 |
+| 25 | Attempt 23 with 80 kOhm and a feed six times the GATE current | 246.7 mV | 280.2 mV, 219.7 mV, 13 and 13 |
+| 26 | Attempt 24 with the dip lead at two units | 170.2 mV | 198.3 mV, 218.9 mV, 27 and 15 |
+| 27 | Attempt 26 with the feed equal to the GATE current | 271.8 mV | 207.3 mV, 218.9 mV, 3 and 15 |
+| 28 | Attempt 26 with the feed twice the GATE current | 205.1 mV | 199.1 mV, 218.9 mV, 3 and 15 |
+| 29 | Attempt 28 with a 0.25 pF dip lead (the design; the release side is overshoot attempt 30) | 208.1 mV | 218.3 mV, 203.4 mV, 1 and 7 |
+| 30 | Attempt 29 with a 0.2 pF dip lead and 80 kOhm | 256.1 mV | 266.8 mV, 203.4 mV, 1 and 7 |
+
+Attempt 29 is the design. `signoff sim signoff/macsel.toml step --corner ss_hot --at vdd=1.8` gives 208.1 mV (45 s), and `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 2` (7 min 6 s) gives the figures below, with the extrema counted from the saved waveforms.
+
+| Run | Undershoot | Overshoot | VOUT from 50 us after each edge | Ripple, last 20 us | Extrema after the rise and the release |
+|---|---|---|---|---|---|
+| nominal | 218.5 mV | 203.4 mV | 1.2006 to 1.2008 V | 0.3 uV | 1 and 7 |
+| sample 1 | 227.6 mV | 247.6 mV | within 1.200 to 1.229 V | under 1 uV | 1 and 39 |
+| sample 2 | 211.7 mV | 226.9 mV | within 1.200 to 1.229 V | under 1 uV | 1 and 7 |
+| sample 3 | 259.0 mV | 227.7 mV | within 1.200 to 1.229 V | under 1 uV | 1 and 13 |
+| sample 4 | 250.8 mV | 192.8 mV | within 1.200 to 1.229 V | under 1 uV | 3 and 15 |
+
+No sample locks into a limit cycle, and the ringing after the release decays within 3 us. Samples 3 and 4 miss 250 mV by 9 and 1 mV, in the first 90 ns of the edge, before the dip path has left its dead zone; the dead zone's spread under mismatch is set by the lead's two units that pass through it.
+
+The variants show the bound of this form. The undershoot needs the proportional slope: with the feed fixed, 60 kOhm gives 208 mV and 80 kOhm 256 mV at ss_hot. The loop at full slope then needs a lead, and a lead of fixed size cannot serve both ends of the load. At 0.1 mA the gate pole is 0.6 MHz on ff_hot, and a path of slope g_P (as pass current per volt of VOUT) keeps 45 deg only with a lead of about sqrt(g_P C_OUT / (1.4 w_G)), 1 nF for 20 mS. At 20 mA the same lead closes a loop of flat gain C_lead / C_OUT up to the 19 MHz gate pole, which crosses over near 75 MHz, so the lead's input pole (its common gate's gm over C_L, 30 MHz at two units) and the output mirror must sit above 180 MHz. That takes about 15 uA in the lead's common gate at 125 C, and the lead's standing current passes through the dead zone, whose spread would grow with it. The design takes the middle (about 500 pF of lead for a 14.5 mS slope), keeps 45 deg at every load of the dip path but 20 mA on ff_hot (doc/transient.md), and meets the step; attempts 23 to 30 are four variants of that trade-off. A lead whose size falls with the load, or a gate network that raises the gate pole while the path acts, is the next idea; neither was tried here.
+
+The five corners of attempt 29, from `signoff sim signoff/macsel.toml dc loop psrr ground startup function monitor senseloop step fullrange --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` (44 minutes, the monitor's 16 mismatch samples included), are below. The 1 to 10 mA step now meets 250 mV at all ten points. The 0.1 to 20 mA step meets it at VIN = 3.3 V on tt, ss_cold, ff_cold and ff_hot and misses it at the other six points.
+
+| Corner | 1 to 10 mA, 1.8 V | 1 to 10 mA, 3.3 V | 0.1 to 20 mA, 1.8 V | 0.1 to 20 mA, 3.3 V |
+|---|---|---|---|---|
+| tt | 177.1 mV | 153.7 mV | 294.3 mV | 230.5 mV |
+| ss_hot | 208.1 mV | 163.2 mV | 363.6 mV | 276.3 mV |
+| ss_cold | 177.0 mV | 152.3 mV | 334.2 mV | 227.4 mV |
+| ff_cold | 164.0 mV | 140.9 mV | 274.9 mV | 218.5 mV |
+| ff_hot | 177.6 mV | 147.8 mV | 294.0 mV | 237.8 mV |

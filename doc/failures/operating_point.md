@@ -17,3 +17,11 @@ At the crossed corner ss_bcs_cold (doc/crossed_corners.md) Newton still fails in
 **Cause.** Not found. In the dc bench at tt and VIN = 3.3 V, Newton, gmin stepping and source stepping all fail at the 0.1 mA start of the sweep with the 640 um switch and the 800 um cap together, and converge with either one at its attempt-11 size (160 um or 200 um). The two devices are in series from VOUT to VSS and both are off at rest, so their midpoint SY rests on the balance of two subthreshold leakages. A 0.9 MOhm rhigh from SY or from the sink's comparator drain SD to VSS did not help, nor did itl1 of 1000, 50 gmin and source steps, or a smaller gmin. With the cap at 400 um, the dc bench converged at tt but 15 runs of the five corners still fell back, and the overshoot was missed at ss_hot (256 mV). Those decks were run by hand from signoff's run folders and are not kept.
 
 **Fix.** None yet. The 1 ms fallback solves these runs from a settled circuit, and their figures agree with the runs made before the sink was widened wherever the sink does not act (DC regulation, loop gain and phase margin within 0.1 deg). The rows stay judged on them, and the note stays until the sink's midpoint is given a defined rest state.
+
+## With the third form of the transient paths
+
+**Seen.** After the paths moved into `circuit/transient_paths.spice`, `signoff sim signoff/macsel.toml dc loop psrr ground startup function monitor senseloop step fullrange --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` took the transient fallback in 4 runs, all mismatch samples of the monitor bench at ss_cold with VIN = 1.8 V (samples 3, 7, 10 and 13). Newton, with gmin stepping where needed, found the operating point of every other run, the nominal runs of all ten benches included. The release sink is unchanged.
+
+**Cause.** Not found for those four samples. Every node of the new paths has a defined rest state (their inputs rest low on a starved sink, their mirror gates are pulled to VIN or VSS), so the paths add no node that rests between two off devices.
+
+**Fix.** None yet; the fallback stays the last resort, as above.
