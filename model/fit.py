@@ -161,14 +161,66 @@ def bounded(x, slope, zone, knee, limit, sharpness):
 
 
 def lagged(time, target, tau):
-    """First-order lag of TARGET sampled at TIME, starting from its first value."""
+    """First-order lag of TARGET, taken as linear between samples, starting from its first value."""
+    time, target = np.asarray(time, float), np.asarray(target, float)
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise FitError("time does not increase")
+    decay = np.exp(-step / tau)
+    offset = np.diff(target) / step * tau
     out = np.empty_like(target)
     out[0] = target[0]
     for k in range(1, len(time)):
-        decay = np.exp(-(time[k] - time[k - 1]) / tau)
-        drive = 0.5 * (target[k] + target[k - 1])
-        out[k] = drive + (out[k - 1] - drive) * decay
+        out[k] = target[k] - offset[k - 1] + (out[k - 1] - target[k - 1] + offset[k - 1]) * decay[k - 1]
     return out
+
+
+def lead_rate(time, vsns, tau):
+    """dV(VSNS)/dt through a first-order pole."""
+    return (np.asarray(vsns, float) - lagged(time, vsns, tau)) / tau
+
+
+def onset_state(time, target, deficit, charge):
+    """Input state of a path from rest: charge da/dt = target (1 - a) - deficit a."""
+    total = target + deficit
+    aim = np.divide(target, total, out=np.zeros_like(total), where=total > 0)
+    decay = np.exp(-total[1:] * np.diff(time) / charge)
+    state = np.zeros_like(total)
+    for k in range(1, len(time)):
+        state[k] = aim[k] + (state[k - 1] - aim[k]) * decay[k - 1]
+    return state
+
+
+def path_target(x, static):
+    """Current a path settles to at input X, and the deficit that empties its input below the dead zone.
+
+    The paths reach their limit through x / sqrt(1 + (x / max)^2). Over the swept errors they
+    do not saturate, and a free sharpness would leave the limit undetermined.
+    """
+    slope, zone, knee = static["slope"], static["zone"], static["knee"]
+    target = bounded(x, slope, zone, knee, static["max"], 2.0)
+    deficit = bounded(zone - np.asarray(x, float), slope, 0.0, knee, slope * (zone + knee), 2.0)
+    return target, deficit
+
+
+def logistic(x):
+    return 0.5 * (1 + np.tanh(0.5 * np.asarray(x, float)))
+
+
+def onset_gate(state, width):
+    """Share of its settled current that a path passes at input STATE, 1 once the input is full."""
+    return logistic((state - 0.5) / width) / logistic(0.5 / width)
+
+
+def path_response(time, error, vsns, static, dynamic, direction):
+    """GATE current of a path at its reference GATE voltage, as model/macsel.va computes it.
+
+    DIRECTION is -1 for the dip path, whose lead answers a falling VSNS, and +1 for the release path.
+    """
+    lead = direction * dynamic["lead"] * lead_rate(time, vsns, dynamic["lead_tau"])
+    target, deficit = path_target(np.asarray(error, float) + lead / static["slope"], static)
+    state = onset_state(time, target, deficit, dynamic["charge"])
+    return lagged(time, target * onset_gate(state, dynamic["onset"]), dynamic["tau"])
 
 
 # fit forms to responses
@@ -256,63 +308,77 @@ def fit_driver(vn1, vgate, current, vt):
             "lambda": float(np.exp(p[3])), "r": float(np.exp(p[4]))}
 
 
-def fit_bounded(x, current, what):
-    """Slope, dead zone, knee, limit and sharpness of a bounded current of X.
+def fit_path_static(error, gate, current, reference_gate, what):
+    """Slope, dead zone, knee, limit and GATE term of a path's settled current.
 
     The dead zone is never negative, because a path at rest carries no current.
     """
-    x, current = responses(what, 10, x, current)
+    error, gate, current = responses(what, 10, error, gate, current)
     top = np.max(current)
     if top <= 0:
         raise FitError(f"{what}: no current")
-    span = np.max(x) - np.min(x)
+    span = np.max(error) - np.min(error)
 
     def residual(p):
-        return (bounded(x, np.exp(p[0]), p[1], np.exp(p[2]), np.exp(p[3]), np.exp(p[4])) - current) / top
+        static = {"slope": np.exp(p[0]), "zone": p[1], "knee": np.exp(p[2]), "max": np.exp(p[3])}
+        model = path_target(error, static)[0] * np.exp(p[4] * (gate - reference_gate))
+        return (model - current) / (np.abs(current) + 0.05 * top)
 
-    start = [np.log(2 * top / span), max(np.min(x), 0.0) + 0.1 * span, np.log(0.1 * span), np.log(1.2 * top), np.log(2)]
-    bounds = ([-30, 0.0, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0)],
-              [10, np.max(x), np.log(span), np.log(100 * top), np.log(20)])
-    p, result = _solve(residual, start, what, 0.15, bounds)
-    log(f"{what}: {len(x)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak")
+    start = [np.log(2 * top / span), max(np.min(error), 0.0) + 0.1 * span, np.log(0.05 * span), np.log(1.5 * top), 0.0]
+    bounds = ([-30, 0.0, np.log(1e-4 * span), np.log(0.3 * top), -5],
+              [10, np.max(error), np.log(span), np.log(100 * top), 5])
+    p, result = _solve(residual, start, what, 0.25, bounds)
+    log(f"{what}: {len(error)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % "
+        f"of the current plus 5 % of peak, dead zone {1e3 * p[1]:.1f} mV")
     return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
-            "max": float(np.exp(p[3])), "sharpness": float(np.exp(p[4]))}
+            "max": float(np.exp(p[3])), "lambda": float(p[4])}
 
 
-def fit_dip(records, reference_gate):
-    """Dip path: bounded current of the error, its GATE term and its lag.
+def fit_path_dynamics(records, static, direction, what):
+    """Lead gain and pole, onset charge and width, and output lag of a path.
 
-    RECORDS holds (time, dip error, gate voltage, current) of ramps, each in time order.
+    RECORDS holds (time, error, vsns, current) of ramps at the reference GATE voltage, each
+    in time order, at two or more rates, so that the lead and the proportional part separate.
     """
-    if not records:
-        raise FitError("dip path: no ramp")
-    for time, error, gate, current in records:
-        finite(time, error, gate, current)
-        if len(time) < 10:
-            raise FitError("dip path: a ramp has too few points")
-    top = max(np.max(r[3]) for r in records)
+    if len(records) < 2:
+        raise FitError(f"{what}: {len(records)} ramps, at least two rates are needed")
+    checked = []
+    for record in records:
+        time, error, vsns, current = responses(what, 10, *record)
+        checked.append((time, error, vsns, current))
+    rates = {round(float(np.max(np.abs(np.gradient(r[2], r[0])))), -3) for r in checked}
+    if len(rates) < 2:
+        raise FitError(f"{what}: the ramps of VSNS do not differ in rate")
+    top = max(np.max(r[3]) for r in checked)
     if top <= 0:
-        raise FitError("dip path: no current")
-    span = max(np.max(r[1]) for r in records)
+        raise FitError(f"{what}: no current")
+    names = ("lead", "lead_tau", "charge", "onset", "tau")
 
     def residual(p):
-        slope, zone, knee, limit, sharpness, lam, tau = p[0], p[1], p[2], p[3], p[4], p[5], p[6]
-        parts = []
-        for time, error, gate, current in records:
-            target = bounded(error, np.exp(slope), zone, np.exp(knee), np.exp(limit), np.exp(sharpness))
-            target = target * np.exp(lam * (gate - reference_gate))
-            parts.append((lagged(time, target, np.exp(tau)) - current) / top)
-        return np.concatenate(parts)
+        dynamic = dict(zip(names, np.exp(p)))
+        return np.concatenate([(path_response(time, error, vsns, static, dynamic, direction) - current) / top
+                               for time, error, vsns, current in checked])
 
-    start = [np.log(2 * top / span), 0.1 * span, np.log(0.1 * span), np.log(1.2 * top), np.log(2), 0.0, np.log(10e-9)]
-    bounds = ([-30, 0.0, np.log(1e-4 * span), np.log(0.3 * top), np.log(1.0), -5, np.log(1e-11)],
-              [10, span, np.log(span), np.log(100 * top), np.log(20), 5, np.log(1e-6)])
-    p, result = _solve(residual, start, "dip path", 0.2, bounds)
-    log(f"dip path: {len(result.fun)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak, "
-        f"lag {1e9 * np.exp(p[6]):.1f} ns")
-    return {"slope": float(np.exp(p[0])), "zone": float(p[1]), "knee": float(np.exp(p[2])),
-            "max": float(np.exp(p[3])), "sharpness": float(np.exp(p[4])), "lambda": float(p[5]),
-            "tau": float(np.exp(p[6]))}
+    start = np.log([5e-12, 5e-9, 0.1e-12, 0.1, 3e-9])
+    bounds = (np.log([1e-15, 1e-11, 1e-16, 0.005, 1e-11]), np.log([1e-9, 1e-6, 1e-10, 0.5, 1e-6]))
+    p, result = _solve(residual, start, what, 0.2, bounds)
+    dynamic = {name: float(value) for name, value in zip(names, np.exp(p))}
+    log(f"{what}: {len(result.fun)} points, worst error {100 * np.max(np.abs(result.fun)):.1f} % of peak, "
+        f"lead {1e12 * dynamic['lead']:.2f} pF, lag {1e9 * dynamic['tau']:.1f} ns")
+    return dynamic
+
+
+def fit_share(path, feed, what):
+    """Ratio of a feed current to its path's current, by least squares through the origin."""
+    path, feed = responses(what, 5, path, feed)
+    if np.ptp(path) <= 0:
+        raise FitError(f"{what}: the path current does not move")
+    share = float(np.sum(path * feed) / np.sum(path**2))
+    if not share > 0:
+        raise FitError(f"{what}: the feed runs against the path ({share:.3g})")
+    worst = np.max(np.abs(share * path - feed)) / np.max(np.abs(feed))
+    log(f"{what}: {share:.3f} of the path current, worst error {100 * worst:.1f} % of peak")
+    return share
 
 
 def fit_compensation(frequency, n1, nz, c_z):
@@ -364,20 +430,6 @@ def fit_supply(frequency, n1_supply, n1_feedback, amplifier, c_z):
         raise FitError(f"supply: {capacitance:.3g} F from VIN to N1 lies outside 0 to c_n1")
     log(f"supply: {1e3 * coupling:.3f} mV/V at the input, {1e15 * capacitance:.1f} fF from VIN to N1")
     return coupling, capacitance
-
-
-def fit_feed(time, n1, nz, current, r_z, c_z, what):
-    """Share of a path's GATE current fed into Cz, and the amplifier's current while it acts.
-
-    Cz dNZ/dt = (N1 - NZ) / Rz + feed * current, fitted by linear least squares.
-    """
-    time, n1, nz, current = responses(what, 10, time, n1, nz, current)
-    rate = np.gradient(nz, time)
-    through = (n1 - nz) / r_z
-    if np.ptp(current) <= 0:
-        raise FitError(f"{what}: the path current does not move")
-    feed = np.sum((c_z * rate - through) * current) / np.sum(current**2)
-    return float(feed)
 
 
 def gate_capacitance(vsg, capacitance):
@@ -525,7 +577,8 @@ def error_amp_bench(workdir, vdd, vt, core):
 
     # fit the gate diode
     diode_plot = plots(workdir, "error_amp_diode.raw")[0]
-    vgate, idiode, n1 = diode_plot.vector("v(gate)"), diode_plot.vector("i(vgate)"), diode_plot.vector("v(xea.n1)")
+    vgate, n1 = diode_plot.vector("v(gate)"), diode_plot.vector("v(xea.n1)")
+    idiode = diode_plot.vector("i(vgate)") - diode_plot.vector("i(vpgate)")
     finite(vgate, idiode, n1)
     use = (idiode > 0.1e-6) & (idiode < 1e-3)
     diode = fit_diode(vdd - vgate[use], idiode[use], vt)
@@ -541,7 +594,7 @@ def error_amp_bench(workdir, vdd, vt, core):
     for plot in fine:
         gate = plot.vector("v(gate)")
         n1 = plot.vector("v(xea.n1)")
-        current = diode_at(gate[0]) - plot.vector("i(vgate)")
+        current = diode_at(gate[0]) + plot.vector("i(vpgate)") - plot.vector("i(vgate)")
         finite(gate, n1, current)
         drive_n1.append(n1)
         drive_gate.append(gate)
@@ -556,7 +609,8 @@ def error_amp_bench(workdir, vdd, vt, core):
                 raise FitError("the light-load balance lies outside the fine sweep")
             target = diode_at(gate[0])
             balance = {"vsns": float(np.interp(target, current[order], sweep[order])),
-                       "offset": float(np.interp(target, current[order], error[order]))}
+                       "offset": float(np.interp(target, current[order], error[order])),
+                       "n1": float(np.interp(target, current[order], n1[order]))}
     drive_n1, drive_gate, drive_current = map(np.concatenate, (drive_n1, drive_gate, drive_current))
     copies = np.concatenate(copies)
     use = (drive_current > 0.2e-6) & (drive_n1 < vdd - 0.05)
@@ -564,47 +618,85 @@ def error_amp_bench(workdir, vdd, vt, core):
     useful = (drive_current > 1e-6) & (drive_current < 20 * STEP_HEAVY / 100)
     copy_ratio = float(np.sum(copies[useful] * drive_current[useful]) / np.sum(drive_current[useful] ** 2))
 
-    def driver_at(n1, gate):
-        return driver_current(n1, gate, driver["is"], driver["vth"], driver["n"], driver["lambda"], driver["r"], vt)
+    return {"diode": diode, "driver": driver, "copy_ratio": copy_ratio, "balance": balance,
+            "gate_light": gate_light, "gate_heavy": gate_heavy, "gate_low": gate_low}
 
-    # fit the release path
-    release_plots = plots(workdir, "error_amp_release.raw")
-    error, current = [], []
-    for plot in release_plots:
+
+def slew_bench(workdir, balance, gate_light, r_z, vdd):
+    """The amplifier's upward and downward output currents while it is saturated."""
+    write_operating(workdir, {"gate_light": gate_light, "vsns_balance": balance["vsns"]})
+    run_deck("error_amp_slew.sp", workdir)
+    steps = plots(workdir, "error_amp_slew.raw")
+    if len(steps) != 2:
+        raise FitError(f"error_amp_slew.raw holds {len(steps)} plots, not 2")
+    currents = []
+    for plot, sign in zip(steps, (-1, 1)):
+        error = plot.vector("v(vfb)") - plot.vector("v(vrefs)")
+        n1, nz = plot.vector("v(xea.n1)"), plot.vector("v(nz)")
+        finite(error, n1, nz)
+        saturated = (sign * error > 0.1) & (n1 > 0.1) & (n1 < vdd - 0.1)
+        if np.sum(saturated) < 10:
+            raise FitError("the slew steps do not saturate the amplifier within its output range")
+        current = float(np.median(sign * (nz[saturated] - n1[saturated]) / r_z))
+        if not current > 0:
+            raise FitError(f"the amplifier's slew current runs the wrong way ({current:.3g} A)")
+        currents.append(current)
+    log(f"slew: {1e6 * currents[0]:.2f} uA up, {1e6 * currents[1]:.2f} uA down")
+    return currents
+
+
+def increasing(time, *arrays):
+    """TIME and ARRAYS without the points at which time does not advance."""
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return [np.asarray(time)[keep]] + [np.asarray(array)[keep] for array in arrays]
+
+
+def transient_paths_bench(workdir, amplifier):
+    """Static and dynamic forms of both paths and their feeds, from the block's ports."""
+    gate_light = amplifier["gate_light"]
+    write_operating(workdir, {"gate_light": gate_light, "gate_heavy": amplifier["gate_heavy"],
+                              "gate_low": amplifier["gate_low"], "nz_rest": amplifier["balance"]["n1"]})
+    run_deck("transient_paths.sp", workdir)
+
+    # read the sweeps of VFB; the dip path sinks from GATE and feeds NZ
+    sweeps = plots(workdir, "transient_paths_dc.raw")
+    if len(sweeps) != 3:
+        raise FitError(f"transient_paths_dc.raw holds {len(sweeps)} plots, not 3")
+    curves = {"dip": [], "release": []}
+    for plot in sweeps:
         gate = plot.vector("v(gate)")
-        e = plot.vector("v(vfb)") - plot.vector("v(vrefs)")
-        i = plot.vector("i(vgate)") - diode_at(gate[0]) + driver_at(plot.vector("v(xea.n1)"), gate)
-        above = e > 1e-3
-        error.append(e[above])
-        current.append(i[above])
-    error, current = np.concatenate(error), np.concatenate(current)
-    release = fit_bounded(error, current, "release path")
+        error = plot.vector("v(vrefs)") - plot.vector("v(vfb)")
+        gate_current, feed = plot.vector("i(vgate)"), plot.vector("i(vnz)")
+        finite(gate, error, gate_current, feed)
+        curves["dip"].append((error, gate, -gate_current, feed))
+        curves["release"].append((-error, gate, gate_current, -feed))
 
-    # fit the dip path to its ramps
-    records, feeds = [], []
-    dip_plots = plots(workdir, "error_amp_dip.raw")
-    if len(dip_plots) != 6:
-        raise FitError(f"error_amp_dip.raw holds {len(dip_plots)} plots, not 6")
-    for plot in dip_plots:
-        time = plot.vector("time")
-        gate = plot.vector("v(gate)")
-        e = plot.vector("v(vfb)") - plot.vector("v(vrefs)")
-        n1, nz = plot.vector("v(xea.n1)"), plot.vector("v(xea.nz)")
-        i = diode_at(gate[0]) - driver_at(n1, gate) - plot.vector("i(vgate)")
-        finite(time, gate, e, n1, nz, i)
-        start = int(np.argmax(e < -1e-3))
-        if start == 0 or not np.any(e < -1e-3):
-            raise FitError("a dip ramp does not cross the balance")
-        part = slice(start, None)
-        records.append((time[part], -e[part], gate[part], np.maximum(i[part], 0.0)))
-        feeds.append((time[part], n1[part], nz[part], i[part], e[part]))
-    dip = fit_dip(records, gate_light)
+    # fit the settled currents and the feeds
+    static, shares = {}, {}
+    for name, parts in curves.items():
+        error, gate, current = (np.concatenate([part[k] for part in parts]) for k in range(3))
+        side = error > 0
+        static[name] = fit_path_static(error[side], gate[side], current[side], gate_light, f"{name} path")
+        error, _, current, feed = parts[0]
+        busy = (error > 0) & (current > 0.1 * np.max(current))
+        shares[name] = fit_share(current[busy], feed[busy], f"{name} feed")
 
-    # keep the release ramps
-    rise_plots = plots(workdir, "error_amp_rise.raw")
-    return {"diode": diode, "driver": driver, "copy_ratio": copy_ratio, "release": release,
-            "dip": dip, "balance": balance, "dip_feeds": feeds, "rise_plots": rise_plots,
-            "gate_light": gate_light}
+    # fit the lead, onset and lag to the ramps of VSNS
+    dynamic = {}
+    for name, direction in (("dip", -1), ("release", 1)):
+        ramps = plots(workdir, f"transient_paths_{name}.raw")
+        if len(ramps) != 3:
+            raise FitError(f"transient_paths_{name}.raw holds {len(ramps)} plots, not 3")
+        records = []
+        for plot in ramps:
+            time, vsns, error, current = increasing(
+                plot.vector("time"), plot.vector("v(vsns)"),
+                direction * (plot.vector("v(vfb)") - plot.vector("v(vrefs)")), direction * plot.vector("i(vgate)"))
+            if not np.allclose(plot.vector("v(gate)"), gate_light, atol=1e-6):
+                raise FitError(f"{name} ramps: GATE is not held at the light load")
+            records.append((time, error, vsns, current))
+        dynamic[name] = fit_path_dynamics(records, static[name], direction, f"{name} ramps")
+    return static, dynamic, shares
 
 
 def error_amp_small_signal(workdir, balance, gate_light, c_z):
@@ -613,7 +705,7 @@ def error_amp_small_signal(workdir, balance, gate_light, c_z):
     ac = plots(workdir, "error_amp_ac.raw")[0]
     frequency = np.real(ac.vector("frequency"))
     vfb = ac.vector("v(vfb)")
-    n1, nz = ac.vector("v(xea.n1)") / vfb, ac.vector("v(xea.nz)") / vfb
+    n1, nz = ac.vector("v(xea.n1)") / vfb, ac.vector("v(nz)") / vfb
     band = frequency <= 50e6
     amplifier = fit_compensation(frequency[band], n1[band], nz[band], c_z)
     supply_plot = plots(workdir, "error_amp_supply.raw")[0]
@@ -687,41 +779,16 @@ def fit_parameters(header, netlist, workdir, vdd):
     sink = release_sink_bench(workdir)
     amp = error_amp_bench(workdir, vdd, vt, core)
     small, c_gate_driver = error_amp_small_signal(workdir, amp["balance"], amp["gate_light"], c_z)
+    static, dynamic, shares = transient_paths_bench(workdir, amp)
 
-    # find slew currents and feeds
-    r_z = small["r_z"]
-    up, dip_feed = [], []
-    for time, n1, nz, current, error in amp["dip_feeds"]:
-        saturated = (error < -0.1) & (n1 > 0.1)
-        if np.any(saturated):
-            up.append(np.median((n1[saturated] - nz[saturated]) / r_z))
-        busy = (current > 0.2 * np.max(current)) & (n1 < vdd - 0.1)
-        dip_feed.append(fit_feed(time[busy], n1[busy], nz[busy], current[busy], r_z, c_z, "dip feed"))
-    if not up:
-        raise FitError("the dip ramps never saturate the amplifier")
-    down, release_feed = [], []
-    release = amp["release"]
-    for plot in amp["rise_plots"]:
-        time = plot.vector("time")
-        e = plot.vector("v(vfb)") - plot.vector("v(vrefs)")
-        n1, nz = plot.vector("v(xea.n1)"), plot.vector("v(xea.nz)")
-        finite(time, e, n1, nz)
-        current = bounded(e, release["slope"], release["zone"], release["knee"], release["max"], release["sharpness"])
-        saturated = (e > 0.1) & (n1 > 0.1) & (n1 < vdd - 0.05)
-        if np.any(saturated):
-            down.append(np.median((nz[saturated] - n1[saturated]) / r_z))
-        busy = (current > 0.2 * np.max(current)) & (n1 > 0.1) & (nz > 0.1)
-        if np.sum(busy) >= 10:
-            release_feed.append(-fit_feed(time[busy], n1[busy], nz[busy], current[busy], r_z, c_z, "release feed"))
-    if not down or not release_feed:
-        raise FitError("the release ramps show no amplifier current or no release feed")
+    up, down = slew_bench(workdir, amp["balance"], amp["gate_light"], small["r_z"], vdd)
 
-    passed, diode, driver, dip, shape = core["pass"], amp["diode"], amp["driver"], amp["dip"], core["gate_shape"]
+    passed, diode, driver, shape = core["pass"], amp["diode"], amp["driver"], core["gate_shape"]
     parameters = {
         "r_top": r_top, "r_bottom": r_bottom,
         "gm": small["gm"], "r_out": small["r_out"], "offset": amp["balance"]["offset"],
-        "i_up": float(np.median(up)), "i_down": float(np.median(down)),
-        "r_z": r_z, "c_z": c_z, "c_n1": small["c_n1"] - small["c_n1_vin"], "c_n1_vin": small["c_n1_vin"],
+        "i_up": up, "i_down": down,
+        "r_z": small["r_z"], "c_z": c_z, "c_n1": small["c_n1"] - small["c_n1_vin"], "c_n1_vin": small["c_n1_vin"],
         "tau_ea": small["tau"], "supply": small["supply"], "vin_nominal": vdd,
         "driver_is": driver["is"], "driver_vth": driver["vth"], "driver_n": driver["n"],
         "driver_lambda": driver["lambda"], "r_d": driver["r"], "copy_ratio": amp["copy_ratio"],
@@ -731,16 +798,19 @@ def fit_parameters(header, netlist, workdir, vdd):
         "c_gate": shape["base"] + c_gate_driver, "c_gate_rise": shape["rise"],
         "c_gate_vsg": shape["centre"], "c_gate_width": shape["width"],
         "c_gd": core["c_gd"], "c_sd": core["c_sd"], "c_out": c_out,
-        "dip_slope": dip["slope"], "dip_zone": dip["zone"], "dip_knee": dip["knee"], "dip_max": dip["max"],
-        "dip_sharpness": dip["sharpness"], "dip_lambda": dip["lambda"], "dip_gate": amp["gate_light"],
-        "dip_tau": dip["tau"], "dip_feed": float(np.median(dip_feed)),
-        "release_slope": release["slope"], "release_zone": release["zone"], "release_knee": release["knee"],
-        "release_max": release["max"], "release_sharpness": release["sharpness"],
-        "release_feed": float(np.median(release_feed)),
+    }
+    for name in ("dip", "release"):
+        for key in ("slope", "zone", "knee", "max", "lambda"):
+            parameters[f"{name}_{key}"] = static[name][key]
+        for key in ("lead", "lead_tau", "charge", "onset", "tau"):
+            parameters[f"{name}_{key}"] = dynamic[name][key]
+        parameters[f"{name}_feed"] = shares[name]
+    parameters.update({
+        "path_gate": amp["gate_light"],
         "sink_slope": sink["slope"], "sink_zone": sink["zone"], "sink_knee": sink["knee"],
         "sink_ratio": sink["ratio"], "sink_sharpness": sink["sharpness"],
         "monitor_ratio": core["monitor_ratio"],
-    }
+    })
     for name, value in parameters.items():
         if not np.isfinite(value):
             raise FitError(f"parameter {name} is not finite")

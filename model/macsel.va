@@ -6,7 +6,8 @@
 module macsel(vin, vss, vout, vsns, vref, imon);
     inout vin, vss, vout, vsns, vref, imon;
     electrical vin, vss, vout, vsns, vref, imon;
-    electrical vfb, n1, nz, gate, ds, dip, amplifier;
+    electrical vfb, n1, nz, gate, ds, amplifier;
+    electrical lead_dip, input_dip, output_dip, lead_release, input_release, output_release;
 
     // divider
     parameter real r_top = 40e3 from (0:inf);
@@ -61,19 +62,29 @@ module macsel(vin, vss, vout, vsns, vref, imon);
     parameter real dip_zone = 0.02;
     parameter real dip_knee = 0.02 from (0:inf);
     parameter real dip_max = 100e-6 from (0:inf);
-    parameter real dip_sharpness = 2 from (0:inf);
     parameter real dip_lambda = 0;
-    parameter real dip_gate = 1;
-    parameter real dip_tau = 10e-9 from (0:inf);
-    parameter real dip_feed = 0.2 from [0:inf);
+    parameter real dip_lead = 5e-12 from [0:inf);
+    parameter real dip_lead_tau = 5e-9 from (0:inf);
+    parameter real dip_charge = 0.1e-12 from (0:inf);
+    parameter real dip_onset = 0.05 from (0:inf);
+    parameter real dip_tau = 3e-9 from (0:inf);
+    parameter real dip_feed = 2 from [0:inf);
 
     // release path
     parameter real release_slope = 0.5e-3 from [0:inf);
     parameter real release_zone = 0.02;
     parameter real release_knee = 0.02 from (0:inf);
     parameter real release_max = 100e-6 from (0:inf);
-    parameter real release_sharpness = 2 from (0:inf);
-    parameter real release_feed = 0.2 from [0:inf);
+    parameter real release_lambda = 0;
+    parameter real release_lead = 3e-12 from [0:inf);
+    parameter real release_lead_tau = 5e-9 from (0:inf);
+    parameter real release_charge = 0.1e-12 from (0:inf);
+    parameter real release_onset = 0.05 from (0:inf);
+    parameter real release_tau = 3e-9 from (0:inf);
+    parameter real release_feed = 0.5 from [0:inf);
+
+    // GATE voltage at which the path slopes are fitted
+    parameter real path_gate = 1;
 
     // release sink
     parameter real sink_slope = 1e-2 from [0:inf);
@@ -86,7 +97,7 @@ module macsel(vin, vss, vout, vsns, vref, imon);
     parameter real monitor_ratio = 0.004 from [0:inf);
 
     real vt, error, drive, i_ea, i_forward, i_driver, i_diode, i_pass, vsg, vsd, vp;
-    real ramp, i_dip, i_release, i_sink, cap, q_gate;
+    real x, target, deficit, gate_factor, ramp, i_dip, i_release, i_sink, cap, q_gate;
 
     // smooth max(x, 0) with unit knee
     analog function real softplus;
@@ -97,6 +108,18 @@ module macsel(vin, vss, vout, vsns, vref, imon);
                 softplus = x + ln(1 + exp(-x));
             else
                 softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    // logistic step, written so that neither branch overflows
+    analog function real logistic;
+        input x;
+        real x;
+        begin
+            if (x > 0)
+                logistic = 1 / (1 + exp(-x));
+            else
+                logistic = exp(x) / (1 + exp(x));
         end
     endfunction
 
@@ -180,22 +203,53 @@ module macsel(vin, vss, vout, vsns, vref, imon);
         I(vin, vout) <+ c_sd * ddt(vsd);
         I(vout, vss) <+ c_out * ddt(V(vout, vss));
 
-        // dip path, lagging through an auxiliary node in microamperes
+        // dip path
+        // The lead is C_L dV(VSNS)/dt through the input's pole, in microamperes at GATE,
+        // and adds to the error as the voltage that would give the same current.
+        I(lead_dip) <+ 1e-6 * V(lead_dip) + dip_lead * ddt(V(vsns, vss));
+        I(lead_dip) <+ 1e-6 * dip_lead_tau * ddt(V(lead_dip));
+        x = V(vref, vfb) + 1e-6 * V(lead_dip) / dip_slope;
+        target = bounded(x, dip_slope, dip_zone, dip_knee, dip_max, 2);
+        deficit = bounded(dip_zone - x, dip_slope, 0, dip_knee, dip_slope * (dip_zone + dip_knee), 2);
+
+        // dip onset
+        // The input rests low, and the surplus past the dead zone must charge it halfway
+        // before the path conducts; inside the dead zone the deficit discharges it. 1 pA
+        // keeps the node defined where both are zero.
+        I(input_dip) <+ dip_charge * ddt(V(input_dip)) - target * (1 - V(input_dip)) + deficit * V(input_dip);
+        I(input_dip) <+ 1e-12 * V(input_dip);
+
+        // dip output, lagging in microamperes
         // Each path's current closes with its output device's drain voltage, so that a path
-        // never drives GATE or VOUT past a rail while VIN ramps.
-        ramp = bounded(V(vref, vss) - V(vfb, vss), dip_slope, dip_zone, dip_knee, dip_max, dip_sharpness)
-            * exp(dip_lambda * (V(gate, vss) - dip_gate)) * (1 - exp(-softplus(V(gate, vss) / vt)));
-        I(dip) <+ 1e-6 * (V(dip) - 1e6 * ramp);
-        I(dip) <+ 1e-6 * dip_tau * ddt(V(dip));
-        i_dip = 1e-6 * V(dip);
-        I(gate, vss) <+ i_dip;
-        I(vin, nz) <+ dip_feed * i_dip;
+        // never drives GATE or NZ past a rail while VIN ramps.
+        ramp = target * logistic((V(input_dip) - 0.5) / dip_onset) / logistic(0.5 / dip_onset);
+        I(output_dip) <+ 1e-6 * (V(output_dip) - 1e6 * ramp);
+        I(output_dip) <+ 1e-6 * dip_tau * ddt(V(output_dip));
+        gate_factor = exp(dip_lambda * (V(gate, vss) - path_gate));
+        i_dip = 1e-6 * V(output_dip);
+        I(gate, vss) <+ i_dip * gate_factor * (1 - exp(-softplus(V(gate, vss) / vt)));
+        I(vin, nz) <+ dip_feed * i_dip * (1 - exp(-softplus(V(vin, nz) / vt)));
 
         // release path
-        i_release = bounded(V(vfb, vref), release_slope, release_zone, release_knee, release_max, release_sharpness)
-            * (1 - exp(-softplus(V(vin, gate) / vt)));
-        I(vin, gate) <+ i_release;
-        I(nz, vss) <+ release_feed * i_release;
+        I(lead_release) <+ 1e-6 * V(lead_release) - release_lead * ddt(V(vsns, vss));
+        I(lead_release) <+ 1e-6 * release_lead_tau * ddt(V(lead_release));
+        x = V(vfb, vref) + 1e-6 * V(lead_release) / release_slope;
+        target = bounded(x, release_slope, release_zone, release_knee, release_max, 2);
+        deficit = bounded(release_zone - x, release_slope, 0, release_knee, release_slope * (release_zone + release_knee), 2);
+
+        // release onset
+        I(input_release) <+ release_charge * ddt(V(input_release)) - target * (1 - V(input_release))
+            + deficit * V(input_release);
+        I(input_release) <+ 1e-12 * V(input_release);
+
+        // release output
+        ramp = target * logistic((V(input_release) - 0.5) / release_onset) / logistic(0.5 / release_onset);
+        I(output_release) <+ 1e-6 * (V(output_release) - 1e6 * ramp);
+        I(output_release) <+ 1e-6 * release_tau * ddt(V(output_release));
+        gate_factor = exp(release_lambda * (V(gate, vss) - path_gate));
+        i_release = 1e-6 * V(output_release);
+        I(vin, gate) <+ i_release * gate_factor * (1 - exp(-softplus(V(vin, gate) / vt)));
+        I(nz, vss) <+ release_feed * i_release * (1 - exp(-softplus(V(nz, vss) / vt)));
 
         // release sink, capped by the copy of the driver's saturated current
         ramp = bounded(V(vfb, vref), sink_slope, sink_zone, sink_knee, 1, sink_sharpness);

@@ -10,7 +10,11 @@ rref vrefsrc vref 10k
 xbias vin 0 pb nb ncas ncasm pcas bias
 
 * blocks under test
-xea vin 0 vref vfb gate pb nb ncas pcas vrefs copy error_amp
+* The paths' NZ port is held apart from Cz: at rest their output devices couple VSNS into
+* NZ above 20 MHz, which the amplifier's form leaves out.
+xea vin 0 vref vfb gate pb nb ncas pcas vrefs copy nz error_amp
+xpaths vin 0 vsns vfb vrefs gate pnz pb nb ncas pcas transient_paths
+vpnz pnz 0 0.6
 xdivider vsns vfb 0 divider
 xsink vin 0 vsns vfb vrefs pb nb ncas copy release_sink
 
@@ -21,9 +25,9 @@ vgate gate 0 dc {gate_light}
 .control
 * amplifier and compensation response to VFB
 ac dec 20 10 1g
-write error_amp_ac.raw v(vfb) v(xea.n1) v(xea.nz)
+write error_amp_ac.raw v(vfb) v(xea.n1) v(nz)
 
-* gate admittance of the driver side
+* gate admittance of the driver side and the paths' outputs
 alter vsns ac = 0
 alter vgate ac = 1
 ac dec 10 100k 100meg
