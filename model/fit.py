@@ -779,9 +779,8 @@ def fit_parameters(header, netlist, workdir, vdd):
     sink = release_sink_bench(workdir)
     amp = error_amp_bench(workdir, vdd, vt, core)
     small, c_gate_driver = error_amp_small_signal(workdir, amp["balance"], amp["gate_light"], c_z)
-    static, dynamic, shares = transient_paths_bench(workdir, amp)
-
     up, down = slew_bench(workdir, amp["balance"], amp["gate_light"], small["r_z"], vdd)
+    static, dynamic, shares = transient_paths_bench(workdir, amp)
 
     passed, diode, driver, shape = core["pass"], amp["diode"], amp["driver"], core["gate_shape"]
     parameters = {

@@ -80,13 +80,8 @@ def test_driver_current_solves_its_source_node():
     assert abs(direct - current) < 1e-3 * current
 
 
-def test_bounded_fit_recovers_dead_zone_slope_and_limit():
-    error = np.linspace(-0.05, 0.3, 200)
-    current = fit.bounded(error, 1e-3, 0.02, 0.05, 110e-6, 3.0)
-    found = fit.fit_bounded(error, current, "path")
-    assert close(found["slope"], 1e-3)
-    assert abs(found["zone"] - 0.02) < 0.002
-    assert close(found["max"], 110e-6)
+def path_static():
+    return {"slope": 0.25e-3, "zone": 0.035, "knee": 0.01, "max": 400e-6, "lambda": 0.3}
 
 
 def test_bounded_is_zero_inside_its_dead_zone_and_bounded_past_it():
@@ -96,25 +91,85 @@ def test_bounded_is_zero_inside_its_dead_zone_and_bounded_past_it():
     assert current[3] < current[4] <= 110e-6
 
 
-def test_bounded_fit_refuses_a_flipped_response():
-    error = np.linspace(-0.05, 0.3, 200)
-    current = fit.bounded(error, 1e-3, 0.02, 0.05, 110e-6, 3.0)
+def test_path_static_fit_recovers_dead_zone_slope_and_gate_term():
+    error = np.tile(np.linspace(0, 0.3, 150), 3)
+    gate = np.repeat([1.8, 1.55, 1.25], 150)
+    expected = path_static()
+    current = fit.path_target(error, expected)[0] * np.exp(0.3 * (gate - 1.8))
+    found = fit.fit_path_static(error, gate, current, 1.8, "path")
+    assert close(found["slope"], 0.25e-3)
+    assert abs(found["zone"] - 0.035) < 0.002
+    assert abs(found["lambda"] - 0.3) < 0.03
+
+
+def test_path_static_fit_refuses_a_flipped_response():
+    error = np.linspace(0, 0.3, 150)
+    gate = np.full_like(error, 1.8)
+    current = fit.path_target(error, path_static())[0]
     with pytest.raises(FitError):
-        fit.fit_bounded(error, current[::-1], "path")
+        fit.fit_path_static(error, gate, current[::-1], 1.8, "path")
 
 
-def test_dip_fit_separates_its_lag_from_its_static_curve():
+def test_deficit_empties_the_input_only_inside_the_dead_zone():
+    static = path_static()
+    target, deficit = fit.path_target(np.array([0.0, 0.02, 0.05, 0.2]), static)
+    assert deficit[0] > deficit[1] > 0
+    assert np.all(deficit[2:] == 0) and np.all(target[:2] == 0)
+
+
+def test_onset_state_charges_at_the_rate_of_its_target():
+    time = np.linspace(0, 100e-9, 2001)
+    target = np.full_like(time, 10e-6)
+    state = fit.onset_state(time, target, np.zeros_like(time), 0.5e-12)
+    assert abs(np.interp(50e-9, time, state) - (1 - np.exp(-1))) < 0.01
+    assert fit.onset_gate(1.0, 0.05) == pytest.approx(1.0)
+    assert fit.onset_gate(0.0, 0.05) < 1e-4
+
+
+def test_lead_rate_reads_the_slope_of_a_ramp():
+    time = np.linspace(0, 200e-9, 2001)
+    vsns = 1.2 - 2e6 * np.maximum(time - 50e-9, 0)
+    rate = fit.lead_rate(time, vsns, 5e-9)
+    assert abs(rate[-1] + 2e6) < 0.01 * 2e6
+    assert abs(rate[0]) < 1e-6
+
+
+def path_ramps(dynamic, direction):
     records = []
-    for duration in (400e-9, 1000e-9):
-        time = np.linspace(0, duration, 400)
-        error = 0.25 * time / duration
-        gate = np.full_like(time, 1.6)
-        static = fit.bounded(error, 1.2e-3, 0.015, 0.15, 120e-6, 3.0) * np.exp(0.1 * (1.6 - 1.8))
-        records.append((time, error, gate, fit.lagged(time, static, 8e-9)))
-    found = fit.fit_dip(records, 1.8)
-    assert close(found["tau"], 8e-9, 0.1)
-    assert close(found["max"], 120e-6, 0.05)
-    assert abs(found["zone"] - 0.015) < 0.003
+    for duration in (150e-9, 300e-9, 600e-9):
+        time = np.linspace(0, duration + 200e-9, 600)
+        shape = np.clip((time - 50e-9) / duration, 0, 1)
+        vsns = 1.2 + direction * 0.3 * shape
+        error = 0.15 * shape
+        current = fit.path_response(time, error, vsns, path_static(), dynamic, direction)
+        records.append((time, error, vsns, current))
+    return records
+
+
+def test_path_dynamics_fit_separates_the_lead_from_the_proportional_part():
+    expected = {"lead": 4e-12, "lead_tau": 6e-9, "charge": 0.6e-12, "onset": 0.05, "tau": 3e-9}
+    found = fit.fit_path_dynamics(path_ramps(expected, -1), path_static(), -1, "dip ramps")
+    assert close(found["lead"], 4e-12, 0.1)
+    assert close(found["charge"], 0.6e-12, 0.2)
+
+
+def test_dip_lead_answers_a_falling_vsns_only():
+    dynamic = {"lead": 4e-12, "lead_tau": 6e-9, "charge": 0.6e-12, "onset": 0.05, "tau": 3e-9}
+    time = np.linspace(0, 400e-9, 800)
+    error = np.full_like(time, 0.02)
+    falling = 1.2 - 4e6 * np.maximum(time - 50e-9, 0)
+    rising = 1.2 + 4e6 * np.maximum(time - 50e-9, 0)
+    assert np.max(fit.path_response(time, error, falling, path_static(), dynamic, -1)) > 5e-6
+    assert np.max(fit.path_response(time, error, rising, path_static(), dynamic, -1)) == 0
+
+
+def test_path_dynamics_fit_needs_two_rates():
+    dynamic = {"lead": 4e-12, "lead_tau": 6e-9, "charge": 0.6e-12, "onset": 0.05, "tau": 3e-9}
+    records = path_ramps(dynamic, -1)
+    with pytest.raises(FitError, match="rate"):
+        fit.fit_path_dynamics([records[0], records[0]], path_static(), -1, "dip ramps")
+    with pytest.raises(FitError, match="two rates"):
+        fit.fit_path_dynamics(records[:1], path_static(), -1, "dip ramps")
 
 
 def test_lag_follows_a_step_by_its_time_constant():
@@ -122,6 +177,14 @@ def test_lag_follows_a_step_by_its_time_constant():
     target = np.where(time > 0, 1.0, 0.0)
     response = fit.lagged(time, target, 10e-9)
     assert abs(np.interp(10e-9, time, response) - (1 - np.exp(-1))) < 0.01
+
+
+def test_lag_refuses_time_that_does_not_advance():
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9])
+    with pytest.raises(FitError, match="does not increase"):
+        fit.lagged(time, np.ones(4), 1e-9)
+    kept = fit.increasing(time, np.arange(4.0))
+    assert list(kept[1]) == [0.0, 1.0, 3.0]
 
 
 def compensation_response(frequency, gm, r_out, r_z, c_z, c_n1, tau):
@@ -162,14 +225,13 @@ def test_supply_fit_recovers_coupling_and_capacitance():
         fit.fit_supply(frequency, -2e-4 * feedback - s * 5e-15 * impedance, feedback, amplifier, 36e-12)
 
 
-def test_feed_fit_recovers_the_share_into_cz():
-    time = np.linspace(0, 1e-6, 500)
-    current = 100e-6 * time / 1e-6
-    amplifier, c_z, r_z = 1e-6, 36e-12, 36e3
-    nz = np.cumsum(np.gradient(time) * (amplifier + 0.2 * current)) / c_z
-    n1 = nz + amplifier * r_z
-    assert close(fit.fit_feed(time, n1, nz, current, r_z, c_z, "feed"), 0.2)
-    assert fit.fit_feed(time, n1, nz[::-1], current, r_z, c_z, "feed") < 0
+def test_share_fit_recovers_the_feed_ratio_and_its_sign():
+    path = np.linspace(1e-6, 60e-6, 50)
+    assert close(fit.fit_share(path, 2.0 * path, "dip feed"), 2.0)
+    with pytest.raises(FitError, match="against"):
+        fit.fit_share(path, -0.25 * path, "release feed")
+    with pytest.raises(FitError, match="non-finite"):
+        fit.fit_share(path, np.full_like(path, np.nan), "dip feed")
 
 
 def test_gate_capacitance_fit_recovers_its_rise():

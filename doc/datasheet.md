@@ -119,7 +119,7 @@ Rows that name both VIN ends run at 1.8 V and at 3.3 V at every corner, in place
 
 ## Records on the model
 
-Two records are too long for CI and run on the model, with the transistors at a few points: PSRR from 10 Hz to 10 MHz at 20 mA, and a load profile of 3.5 ms with bursts across the whole load range. You make them with `make records`, which writes `doc/records.md` with every figure, the runs that made them, and any run that failed. The records were last made from the model of this commit at tt (both) and ss_hot (PSRR) at both VIN ends.
+Two records are too long for CI and run on the model, with the transistors at a few points: PSRR from 10 Hz to 10 MHz at 20 mA, and a load profile of 3.5 ms with bursts across the whole load range. You make them with `make records`, which writes `doc/records.md` with every figure, the runs that made them, and any run that failed. The records were last made at tt (both) and ss_hot (PSRR) at both VIN ends, with the model as it stood before the transient paths moved into their own block. Since the model was refitted to that block, both records have been rerun only at tt with VIN = 1.8 V, and `doc/model.md` gives those figures.
 
 ![PSRR of the model with the transistor points](plots/psrr_model.png)
 
