@@ -28,10 +28,6 @@ XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMO VOUT SD SY VSS sg13_hv_nmos w=640u l=0.5u ng=64 as=133.6p ad=121.6p ps=746.72u pd=664.32u
 * cap at 160 times the driver current
 XMCAP SY CAPG VSS VSS sg13_hv_nmos w=800u l=1u ng=80 as=164p ad=152p ps=912.8u pd=830.4u
-* SY follows XMCAP only while the driver copy flows. This bias-unit sink holds it at VSS
-* whatever the copy, so Newton never finds SY between two off devices; it adds about
-* 0.5 uA to the sink while the switch conducts and nothing at rest
-XMY SY NB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * driver-current copy
 * diode for the copy from the error amplifier
