@@ -5,7 +5,7 @@
 Xbias VIN VSS PB NB NCAS NCASM PCAS bias
 Xerror_amp VIN VSS VREF VFB GATE PB NB NCAS PCAS VREFS COPY NZ error_amp
 Xtransient_paths VIN VSS VSNS VFB VREFS GATE NZ PB NB NCAS PCAS transient_paths
-Xrelease_sink VIN VSS VOUT VFB VREFS PB NB NCAS COPY release_sink
+Xrelease_sink VIN VSS VOUT VFB VREFS PB NB NCAS COPY NZ release_sink
 Xdivider VSNS VFB VSS divider
 Xcore VIN VSS GATE VOUT ISNS EQO EQG NB core
 Xmonitor_mirror VIN VSS ISNS IMON NCASM monitor_mirror

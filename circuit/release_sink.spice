@@ -1,12 +1,13 @@
 * MACSEL release sink
 
-.subckt release_sink VIN VSS VOUT VFB VREFS PB NB NCAS COPY
+.subckt release_sink VIN VSS VOUT VFB VREFS PB NB NCAS COPY NZ
 
 * feedback follower
 * shunt sources the comparator's current at VFB + VSG
 XMF SS SX VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* follower on VFB at 0.12 uA
-XMA SZ VFB SS SS sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* follower on VFB at 0.12 uA; its well and XMC's sit at VIN, and the body effect lifts
+* SS by 0.24 V (VIN = 1.8 V) to 0.64 V (3.3 V), which is the comparator's headroom above SD
+XMA SZ VFB SS VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * fold sink, 1/8 of the bias unit
 XMS SZ NB VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * folding cascode
@@ -15,19 +16,30 @@ XMG SX NCAS SZ VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP SX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * comparator and dead zone
-* four followers wide, rests at 0.5 uA
-XMC SD VREFS SS SS sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* sixteen followers wide, rests at 2 uA, so that its excess lifts SD within about 150 ns
+XMC SD VREFS SS VIN sg13_hv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 * 1.5 times the rest current: the dead zone, 0.41 n Vt on VFB, must exceed the offsets
 * of the follower and the amplifier, so that the sink draws nothing at rest
-XMK SD NB VSS VSS sg13_hv_nmos w=2.19u l=2u as=0.7446p ad=0.7446p ps=5.06u pd=5.06u
-* long diode, 1/8500 of the switch in W/L, so a microampere above the dead zone opens it
+XMK SD NB VSS VSS sg13_hv_nmos w=8.76u l=2u as=2.978p ad=2.978p ps=18.2u pd=18.2u
+* long diode, so a few microamperes above the dead zone open the switch
 XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* lead
+* Couples 0.4 of a VOUT rise onto SD and puts a zero near the SD pole. Without it the
+* SD pole and VOUT form two integrators, and a faster comparator rings with them.
+XCML VOUT SD cap_cmim w=31.6u l=31.6u
+
 * sink
-* switch from VOUT, wide enough for about 5 mA with SD near 1 V
-XMO VOUT SD SY VSS sg13_hv_nmos w=640u l=0.5u ng=64 as=133.6p ad=121.6p ps=746.72u pd=664.32u
-* cap at 160 times the driver current
-XMCAP SY CAPG VSS VSS sg13_hv_nmos w=800u l=1u ng=80 as=164p ad=152p ps=912.8u pd=830.4u
+* 0.6 um long, because SD is no longer held under 1.2 V; about 10 mA with SD near 1.1 V
+XMO VOUT SD SY VSS sg13_hv_nmos w=768u l=0.6u ng=64 as=149.5p ad=145.9p ps=816.9u pd=792.3u
+* cap at 160 times the driver current, 1.5 times wider than the cap needs, so that SY
+* stays near 0.1 V at 10 mA
+XMCAP SY CAPG VSS VSS sg13_hv_nmos w=1200u l=1u ng=120 as=231p ad=228p ps=1266u pd=1246u
+* feed out of Cz
+* A replica of the switch, about 20 uA at 10 mA of sink, so the driver turns off within
+* the edge while the sink holds VOUT. Its zero lies below 100 kHz, far under the sink's
+* crossover. Its source is on VSS, because on SY Newton failed at ss_cold.
+XMZ NZ SD VSS VSS sg13_hv_nmos w=4.8u l=2u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 
 * driver-current copy
 * diode for the copy from the error amplifier
@@ -35,6 +47,6 @@ XMCP COPY COPY VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * mirror into the cap's diode
 XMCQ CAPG COPY VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 1/1600 of XMCAP
-XMCN CAPG CAPG VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCN CAPG CAPG VSS VSS sg13_hv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 .ends release_sink

@@ -8,7 +8,7 @@ rref vrefsrc vref 10k
 xbias vin 0 pb nb ncas ncasm pcas bias
 xea vin 0 vref vfb gate pb nb ncas pcas vrefs copy nz error_amp
 xpaths vin 0 vsns vfb vpath gate nz pb nb ncas pcas transient_paths
-xsink vin 0 vout vfb vrefs pb nb ncas copy release_sink
+xsink vin 0 vout vfb vrefs pb nb ncas copy nz release_sink
 xdiv vsns vfb 0 divider
 xcore vin 0 gate vout isns eq eq nb core
 xmon vin 0 isns imon ncasm monitor_mirror

@@ -8,7 +8,7 @@ rref vrefsrc vref 10k
 xbias vin 0 pb nb ncas ncasm pcas bias
 xea vin 0 vref vfb gate pb nb ncas pcas vrefs copy nz error_amp
 xpaths vin 0 vsns vfb vpath gate nz pb nb ncas pcas transient_paths
-xsink vin 0 vout vfb vrefs pb nb ncas copy release_sink
+xsink vin 0 vout vfb vrefs pb nb ncas copy nz release_sink
 xdiv vsns vfb 0 divider
 xcore vin 0 gate vout isns eq eq nb core
 xmon vin 0 isns imon ncasm monitor_mirror
@@ -45,16 +45,24 @@ foreach current 30u 100u
   alter ibal dc = $current
 
   * offset the path until VFB is back at 0.6 V
+  * At 20 mA the sink shares the balance while VFB is above VREFS, so two steps are not
+  * enough there; six bring VFB within a millivolt at every point.
   alter voff dc = -0.1
   op
   let shift = 0.5 - v(vfb)
   set shift = "$&shift"
+  let step = 0
+  while step < 6
+    alter voff dc = $shift
+    op
+    let shift = $shift + 0.6 - v(vfb)
+    set shift = "$&shift"
+    let step = step + 1
+  end
   alter voff dc = $shift
   op
-  let shift = $shift + 0.6 - v(vfb)
-  set shift = "$&shift"
-  alter voff dc = $shift
-  op
+  let vfb_error_mv = 1e3 * (v(vfb) - 0.6)
+  echo "vfb_error_mv = $&vfb_error_mv"
   let release_ua = -1e6 * @n.xpaths.xro.nsg13_hv_pmos[ids]
   let offset_mv = 1e3 * $shift
   let vout_v = v(vout)

@@ -13,7 +13,7 @@ xbias vin 0 pb nb ncas ncasm pcas bias
 * blocks under test: VFB through the divider, the driver copy into the release sink
 xea vin 0 vref vfb gate pb nb ncas pcas vrefs copy nz error_amp
 xdivider vsns vfb 0 divider
-xsink vin 0 vsns vfb vrefs pb nb ncas sinkcopy release_sink
+xsink vin 0 vsns vfb vrefs pb nb ncas sinkcopy pnz release_sink
 vcopy copy sinkcopy 0
 
 * transient paths beside the amplifier, their GATE current read through vpgate

@@ -16,7 +16,7 @@ xea vin 0 vref vfb gate pb nb ncas pcas vrefs copy nz error_amp
 xpaths vin 0 vsns vfb vrefs gate pnz pb nb ncas pcas transient_paths
 vpnz pnz 0 0.6
 xdivider vsns vfb 0 divider
-xsink vin 0 vsns vfb vrefs pb nb ncas copy release_sink
+xsink vin 0 vsns vfb vrefs pb nb ncas copy pnz release_sink
 
 * held terminals at the balance of the light load
 vsns vsns 0 dc {vsns_balance} ac 1

@@ -16,7 +16,7 @@ xbias vin 0 pb nb ncas ncasm pcas bias
 * rail N1 while the amplifier slews
 xea vin 0 vref vfb gate pb nb ncas pcas vrefs copy nz error_amp
 xdivider vsns vfb 0 divider
-xsink vin 0 vsns vfb vrefs pb nb ncas copy release_sink
+xsink vin 0 vsns vfb vrefs pb nb ncas copy pnz release_sink
 xpaths vin 0 vsns vfb vrefs gate pnz pb nb ncas pcas transient_paths
 vpnz pnz 0 0.6
 

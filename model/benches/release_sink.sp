@@ -5,12 +5,13 @@ MACSEL model bench: release sink
 * supply, bias and the block under test
 vin vin 0 {vdd}
 xbias vin 0 pb nb ncas ncasm pcas bias
-xsink vin 0 vout vfb vrefs pb nb ncas copy release_sink
+xsink vin 0 vout vfb vrefs pb nb ncas copy nz release_sink
 
 * held terminals and the driver copy drawn from COPY
 vout vout 0 1.2
 vrefs vrefs 0 0.6
 vfb vfb 0 0.6
+vnz nz 0 0.6
 icopy copy 0 1u
 
 .control
