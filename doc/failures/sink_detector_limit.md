@@ -12,4 +12,4 @@
 
 **Seen again.** With the third form of the transient paths, the 20 to 0.1 mA release reached 430 mV over at ss_hot (VIN = 3.3 V) and 344 mV at ff_hot. At the end of the edge the sink's comparator XMC had 30 mV between its source SS (1.28 V) and its drain SD (1.25 V) and delivered 4 uA, so the switch stopped near 10 mA. The comparator sat in triode at every corner but ff_cold.
 
-**Fix.** The wells of the follower XMA and of the comparator sit at VIN, so the body effect lifts SS by 0.24 V at VIN = 1.8 V and by 0.64 V at 3.3 V, and the comparator keeps its drain headroom with SD above 1.2 V. The switch is 0.6 um long, because SD can now rise past 1.5 V (overshoot attempts 31 to 36).
+**Fix.** The wells of the follower XMA and of the comparator sit at VIN, so the body effect lifts SS by 0.24 V at VIN = 1.8 V and by 0.64 V at 3.3 V, and the comparator keeps its drain headroom with SD above 1.2 V. The switch is 0.6 um long, because SD can now rise past 1.5 V (overshoot attempts 31 to 33).
