@@ -37,9 +37,13 @@ XMO VOUT SD SY VSS sg13_hv_nmos w=768u l=0.6u ng=64 as=149.5p ad=145.9p ps=816.9
 XMCAP SY CAPG VSS VSS sg13_hv_nmos w=1200u l=1u ng=120 as=231p ad=228p ps=1266u pd=1246u
 * feed out of Cz
 * A replica of the switch, about 20 uA at 10 mA of sink, so the driver turns off within
-* the edge while the sink holds VOUT. Its zero lies below 100 kHz, far under the sink's
-* crossover. Its source is on VSS, because on SY Newton failed at ss_cold.
-XMZ NZ SD VSS VSS sg13_hv_nmos w=4.8u l=2u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+* the edge while the sink holds VOUT. Its gate follows SD through XCZ and rests at VSS,
+* because a feed that follows SD at DC made Newton fail at ss_cold and in mismatch runs.
+XMZ NZ ZG VSS VSS sg13_hv_nmos w=4.8u l=2u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+* 2 pF, 20 times the feed's gate
+XCZ SD ZG cap_cmim w=36.5u l=36.5u
+* off device, so that ZG keeps the edge for far longer than a release lasts
+XMZH ZG VSS VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * driver-current copy
 * diode for the copy from the error amplifier

@@ -128,16 +128,17 @@ At the end of the release from 20 mA the sink's comparator XMC had 30 mV between
 |---|---|---|
 | 31 | Two stronger sinks with a faster comparator | VOUT rang by 150 to 450 mV at 10 to 12 MHz at ss_hot and ff_cold with VIN = 3.3 V, and grew for 6 us at ss_hot (doc/failures/sink_dip_relaxation.md) |
 | 32 | Wells of the follower and the comparator at VIN, the comparator 16 followers wide at 2 uA of rest current, a lead XCML from VOUT to SD, the switch 768 um by 0.6 um, XMCAP 1200 um | 243 mV at ss_hot with VIN = 3.3 V, but VOUT stayed 80 mV high 30 us after the edge, because the sink held the driver on (doc/failures/sink_holds_driver.md) |
-| 33 | Attempt 32 with a replica of the switch, XMZ, that takes about 20 uA out of Cz at 10 mA of sink (the design) | see below |
+| 33 | Attempt 32 with a replica of the switch, XMZ, that takes about 20 uA out of Cz at 10 mA of sink | the same figures as attempt 34 to within 0.2 mV and two extrema, but the operating point came from the transient fallback at ss_cold with VIN = 1.8 V (XMZ's source on SY) or in two of the four samples (source on VSS) |
+| 34 | Attempt 33 with XMZ's gate coupled to SD through 2 pF and resting at VSS (the design) | see below |
 
-Attempt 33 comes from `signoff sim signoff/macsel.toml fullrange --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at vdd=1.8,3.3 --samples 0 -j 4` on the extracted core (fingers merged) with every other block on the schematic. The release from 20 mA stays within 250 mV at all ten points, and no edge leaves more than 3 extrema beyond 25 mV.
+Attempt 34 comes from `signoff sim signoff/macsel.toml fullrange step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at vdd=1.8,3.3 --samples 0 -j 4` on the extracted core (fingers merged) with every other block on the schematic. The release from 20 mA stays within 250 mV at all ten points, and no edge leaves more than 3 extrema beyond 25 mV.
 
-| Corner | 20 to 0.1 mA, 1.8 V | 20 to 0.1 mA, 3.3 V | Extrema, 1.8 V | Extrema, 3.3 V |
-|---|---|---|---|---|
-| tt | 207.2 mV | 216.8 mV | 1 | 1 |
-| ss_hot | 237.1 mV | 242.7 mV | 1 | 1 |
-| ss_cold | 211.9 mV | 205.1 mV | 3 | 1 |
-| ff_cold | 182.2 mV | 189.7 mV | 1 | 1 |
-| ff_hot | 204.3 mV | 215.0 mV | 1 | 1 |
+| Corner | 20 to 0.1 mA, 1.8 V | 20 to 0.1 mA, 3.3 V | Extrema, 1.8 V | Extrema, 3.3 V | 10 to 1 mA, 1.8 V | 10 to 1 mA, 3.3 V |
+|---|---|---|---|---|---|---|
+| tt | 207.2 mV | 216.8 mV | 1 | 1 | 196.5 mV | 200.3 mV |
+| ss_hot | 237.3 mV | 242.7 mV | 1 | 1 | 228.2 mV | 231.3 mV |
+| ss_cold | 211.9 mV | 205.1 mV | 3 | 1 | 181.7 mV | 184.7 mV |
+| ff_cold | 182.2 mV | 189.7 mV | 1 | 1 | 166.0 mV | 170.4 mV |
+| ff_hot | 204.4 mV | 215.0 mV | 1 | 1 | 184.8 mV | 175.9 mV |
 
-The four mismatch samples at ff_cold with VIN = 3.3 V (`signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 4`) give 134.0 to 242.1 mV of overshoot and 1 to 3 extrema. Samples 2 and 4 take their operating point from the transient fallback (doc/failures/sink_feed_operating_point.md).
+The four mismatch samples at ff_cold with VIN = 3.3 V (`signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 1`) give 133.1 to 242.4 mV of overshoot and 1 to 3 extrema. Newton found the operating point of every run.
