@@ -56,7 +56,8 @@ records: plot-deps extracted
 	$(RECORD_PAGE) || exit 1; test $$psrr -eq 0 && test $$profile -eq 0
 
 # monitor spread by device group, kept out of CI; the page is written from whatever ran
-SPREAD_RECORD := signoff sim -j 2 $(RECORDS) monitor_spread --corner tt --samples 64 --at vdd=1.8,3.3
+SPREAD_JOBS ?= 2
+SPREAD_RECORD := signoff sim -j $(SPREAD_JOBS) $(RECORDS) monitor_spread --corner tt --samples 64 --at vdd=1.8,3.3
 
 spread-record: deps extracted
 	$(SPREAD_RECORD); status=$$?; $(PYTHON) scripts/spread.py || exit 1; exit $$status

@@ -12,7 +12,10 @@ at every corner, with the core extracted from its layout and every other block
 on the schematic. Figures in the fix column come from ngspice decks run by hand
 on the schematic while the fix was made, unless they name a ``signoff`` run.
 In the second table, figures come from ``signoff run signoff/macsel.toml`` on
-the commit that carries this file unless they say otherwise.
+the commit that carries this file unless they say otherwise. A third reading ran
+the landed design again with the nodes of the transient paths saved, and read
+the plan of the third transient form and of the modes; it added F8 to F11 and
+R13 to R17 (third table), whose figures come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +233,94 @@ Second round
      - Release sink, see F1. VOUT is back in the regulation band 50 us after
        every edge at every point.
      - Rows ``overshoot`` and ``range_recovery``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken, or reason for none
+     - Covered by
+   * - F8
+     - 1 to 10 mA step, ss_hot, VIN = 1.8 V: the dip loop rings at about
+       7 MHz, then its comparator runs out of drain headroom, and VOUT falls
+       319 mV. A memoryless path on GATE keeps 45 deg only while
+       100 beta g <= gm_D C_OUT / C_G, about 8 mS at 1 mA against the 36 mS
+       the step needs.
+     - Blocks undershoot
+     - Third form of the transient paths in ``circuit/transient_paths.spice``:
+       a comparator into a common-gate input held near 0.25 V, and a lead
+       from VSNS that puts a zero at or below the gate pole
+       (doc/transient.md). The step reads UNDERSHOOT_WORST. The 0.1 to 20 mA
+       step still misses at VIN = 1.8 V; listed in ``signoff/pending``.
+     - Row ``undershoot`` (step bench); the dip and release AC runs of
+       ``paths/paths.toml`` at 0.1, 1 and 20 mA on every corner
+   * - F9
+     - 0.1 to 20 mA, ff_cold, VIN = 3.3 V: the dip and release paths drive
+       each other at 9 MHz for about 2 us, and VOUT swings between 0.06 and
+       1.70 V.
+     - Blocks holding VOUT
+     - Each path is damped at full slope, their dead zones do not overlap,
+       and the release sink's comparator has headroom, a lead and a feed out
+       of Cz (overshoot attempts 31 to 33). No edge leaves more than RINGING_WORST
+       extrema beyond 25 mV at the ten points or in the four samples. Two
+       samples miss the 250 mV undershoot; listed in ``signoff/pending``.
+     - Rows ``range_ringing``, ``range_undershoot_mismatch``,
+       ``range_ripple_mismatch`` and the other ``range_`` rows
+   * - F10
+     - 38 of 174 runs took their operating point from the transient fallback,
+       with the release sink's midpoint between two off devices.
+     - Hides a wrong operating point
+     - Every node of the paths rests on a device that conducts, and the
+       sink's feed out of Cz has its gate coupled to SD through a capacitor
+       and resting at VSS (doc/failures/sink_feed_operating_point.md).
+       FALLBACK_RESULT
+     - signoff's fallback note in ``signoff run signoff/macsel.toml``
+   * - F11
+     - Monitor mismatch, 16 seeds: sigma 2.7 % at 2 mA and 1.3 % at 20 mA,
+       against 1.5 % and 0.7 % when the sense path was sized. A standing
+       current of the paths or the sink would read as load.
+     - Erodes monitor_gain_mismatch and the trim budget
+     - The spread is attributed by device group from 64 seeds
+       (``make spread-record``, doc/monitor_spread.md); the sense fingers
+       carry most of it. The paths and the sink draw at most SINK_REST from VOUT
+       at rest in any sample.
+     - Row ``monitor_gain_mismatch``; the ``monitor_spread`` record
+   * - R13
+     - VSEL tap switch: an hv NMOS gated by a 1.2 V bit with its source at
+       0.6 V is megaohms, and the VFB pole falls under the crossover.
+     - Blocks every row once the multiplexer is in
+     - Open. The modes are not built yet; their plan gates every switch at
+       VIN levels through a level shifter.
+     - The output-voltage rows of the modes, when built
+   * - R14
+     - All-low codes: switches gated by the bits themselves select no tap,
+       and the macro has no 1.2 V rail for inverters.
+     - Makes the plan impossible as written
+     - Open. The modes are not built yet; their plan gives each bit a level
+       shifter to VIN with both polarities.
+     - Every specification row run with all codes low, when built
+   * - R15
+     - A one-point trim at 10 mA leaves about +3.2 % at 2 mA, because the
+       threshold terms scale with gm/ID.
+     - Blocks the trimmed-error row
+     - Open. The modes are not built yet; their plan is a two-point trim,
+       gain at 20 mA and offset at 2 mA.
+     - The trimmed-error row, when built
+   * - R16
+     - An internal minimum load is drawn through the pass and the sense
+       device, so the monitor reads it as load.
+     - Blocks monitor_gain_mismatch
+     - The design has no minimum load. The light-load start is held by the
+       dip path's lead instead, and the sink draws from VOUT only above its
+       dead zone.
+     - Rows ``monitor_gain`` and ``monitor_gain_mismatch``; the
+       ``monitor_spread`` record
+   * - R17
+     - An amplifier tail that follows the driver copy moves the 20 mA
+       crossover onto the gate pole.
+     - Blocks phase_margin at 20 mA
+     - The tail is fixed. The phase margin at 20 mA is at least PM20_WORST.
+     - Row ``phase_margin`` at 20 mA

@@ -46,6 +46,8 @@ The table gives the worst value of each row at each crossed corner, over its sup
 
 The overshoot row comes from `signoff sim corners/macsel_crossed.toml step --corner $C --samples 0 -j 3`, run again after the release sink was widened (overshoot attempt 23 in `doc/attempts/overshoot.md`). The other rows come from the runs with the earlier sink (attempt 11) and were not repeated with the present one, so they do not show whether the wider sink moves the operating points at these corners (`doc/failures/operating_point.md`).
 
+Every run on this page predates the third form of the transient paths and the present release sink (`doc/transient.md`), and none was repeated with them, so the step rows here are those of the second form.
+
 Values in bold miss their limit. Every block works at every crossed corner. The misses are the undershoot row, which already misses at the locked corners and stands in `signoff/pending`, and the stretch row psrr_100k. The worst crossed undershoot, 292 mV at ff_wcs_hot and VIN = 1.8 V, lies below the 319 mV of ss_hot. The overshoot row was run again after the release sink was widened (attempt 23 of doc/attempts/overshoot.md), with `signoff sim corners/macsel_crossed.toml step --corner $C --samples 0`, and its worst is 185 mV at ff_wcs_hot and VIN = 1.8 V. That run gave the undershoot row's figures unchanged. Every other row comes from the commit before that change. The fullrange bench, function bench and the mismatch run were not run at the crossed corners.
 
 ## Operating point at ss_bcs_cold

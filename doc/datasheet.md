@@ -42,7 +42,7 @@ You tie VSNS to VOUT at the load. The monitor reads the current that leaves VOUT
 
 The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver, which is loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load and the gate pole moves with it. A resistive divider in rppd feeds half of VOUT back as VFB. The reference is soft-started through 1 MOhm and 20 pF, and a reset empties that capacitor until the bias is up, so VOUT rises over about 20 us at power-up.
 
-Two transient paths compare VFB with the soft-started reference through PMOS comparators. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and the release path sources current into GATE, and each feeds a fifth of its GATE current into Cz so that the amplifier catches up. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they add no small-signal gain and little ground current.
+Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference through PMOS comparators, each into a low-voltage common-gate input held near 0.25 V, and a capacitor from VSNS adds a lead on a falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz, so that the amplifier catches up within the edge. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current, and a replica of its switch takes current out of Cz while it conducts. At rest the paths and the sink carry no current from VOUT, so they add no small-signal gain and little ground current. `doc/transient.md` gives the bounds that set their sizes and the loop that each closes.
 
 The monitor is the replica current detector of Class-G PA supply modulators (Qing Liu, *Study on Wideband Voltage Controlled Oscillator and High Efficiency Power Amplifier ICs for Wireless Communications*, Waseda University, 2012, section 4.3.3). A sense PMOS of two unit fingers shares the gate of the 500-finger pass array, and a five-transistor OTA forces the sense drain (SD) to VOUT through a series PMOS (M4), so channel-length modulation and triode operation near dropout drop out of the ratio. The sense current then folds through an NMOS mirror with a cascoded output and a PMOS cascode mirror to IMON.
 
@@ -153,9 +153,9 @@ The drawn core comes from `make core-plot` (`scripts/core_plot.py`), which draws
 
 - Noise was not simulated. ngspice has no periodic noise analysis, but MACSEL is not clocked, so `.noise` would serve. The specification has no noise row, and no noise run was made.
 - Only the core is drawn. Every other block is a schematic with estimated wire loads. The extraction is capacitance only, so the VIN and VOUT bus drops seen by the sense fingers are calculated by hand in `layout/core.md` and not simulated.
-- The mismatch run covers the monitor bench alone, with 16 fixed seeds at tt at both VIN ends.
+- The mismatch runs cover the monitor bench, with 16 fixed seeds at tt at both VIN ends, and the full-range profile, with 4 fixed seeds at ff_cold with VIN = 3.3 V. The 64-seed monitor spread by device group (`doc/monitor_spread.md`) runs outside CI.
 - The crossed corners (doc/crossed_corners.md) were run outside CI with each block's shortest bench. The fullrange, function and mismatch benches were not run there.
-- 38 of the 174 runs of `signoff run signoff/macsel.toml` take their operating point from ngspice's 1 ms transient fallback, because Newton iteration fails with the release sink's wide switch and cap (`doc/failures/operating_point.md`).
+- Newton finds the operating point of every run of `signoff run signoff/macsel.toml`, and no run takes ngspice's transient fallback (`doc/failures/operating_point.md`).
 - Line transients (steps on VIN), load edges faster than 1 us, and the monitor below 2 mA of load are not judged by any row.
 
 ## Rows that stay unmet

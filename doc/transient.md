@@ -110,3 +110,29 @@ At ss_hot with VIN = 1.8 V the dip path delivers 100 uA at GATE with its compara
 | XDO | output onto GATE | 0.45 V at 20 mA, 1.08 V at 0.1 mA |
 
 The tightest is the shunt, whose drain is the input node itself; on ff_hot it keeps 9 to 14 mV at 100 uA.
+
+## The release sink
+
+The release sink (`circuit/release_sink.spice`) pulls VOUT down while VFB is above VREFS by more than its dead zone, capped at 160 times the driver copy. Its comparator XMC and follower XMA have their wells at VIN, so the body effect lifts their common source by 0.24 V at VIN = 1.8 V and by 0.64 V at 3.3 V, and XMC keeps its drain headroom with SD above 1.2 V. A 1.5 pF lead XCML from VOUT to SD puts a zero near the SD pole. The feed XMZ, a replica of the switch, takes about 20 uA out of Cz at 10 mA of sink, so the driver turns off within the edge. Its gate follows SD through 2 pF and rests at VSS, so it closes no DC loop (doc/failures/sink_feed_operating_point.md). Because its dead zone lies above VREFS and the dip path's below, the sink never conducts with the dip path.
+
+`paths/sink.sp` holds N1 at its closed-loop value, forces a quarter and then half of the load into VOUT, so that the sink carries it, and breaks the loop at VSNS as the loop bench does. The figures come from
+
+`signoff sim paths/paths.toml sink --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=1m,20m -j 4`.
+
+| Corner | 1 mA, sink 0.25 mA | 1 mA, sink 0.5 mA | 20 mA, sink 5 mA | 20 mA, sink 10 mA |
+|---|---|---|---|---|
+| tt | 34.4 deg, 1.8 MHz | 38.4 deg, 2.0 MHz | 53.8 deg, 3.7 MHz | 50.0 deg, 4.6 MHz |
+| ss_hot | 36.0 deg, 1.4 MHz | 40.5 deg, 1.6 MHz | 67.9 deg, 2.2 MHz | 67.0 deg, 2.8 MHz |
+| ss_cold | 37.7 deg, 1.6 MHz | 41.1 deg, 1.8 MHz | 58.9 deg, 3.2 MHz | 51.9 deg, 4.2 MHz |
+| ff_cold | 31.9 deg, 2.2 MHz | 35.4 deg, 2.4 MHz | 47.6 deg, 4.9 MHz | 42.6 deg, 6.1 MHz |
+| ff_hot | 31.2 deg, 1.9 MHz | 35.0 deg, 2.2 MHz | 49.5 deg, 4.0 MHz | 48.4 deg, 4.8 MHz |
+
+The sink keeps 45 deg while it carries 5 to 10 mA, except at ff_cold with 10 mA (42.6 deg), and misses it at every corner while it carries under a milliampere, where its own slope is steep against the small surplus. The full-range profile passes through that region at the end of every release, and it leaves at most 3 extrema beyond 25 mV (doc/attempts/overshoot.md, attempt 34).
+
+## A second idea: conductance at GATE
+
+Before the lead, the third form was built with conductance at GATE that rises while a path acts (undershoot attempts GATE_FIRST to GATE_LAST, overshoot attempts of the same numbers). Each path compared VFB with VREFS in a PMOS differential pair ratioed 1:8, and the current above its dead zone was mirrored onto GATE. A PMOS copy of half the gate diode's width, with its gate on GATE, was switched in by the conducting path, so that the GATE current fell by x gm_D per volt of GATE. The loop that a path then closes is
+
+T_path(s) = 100 beta g gm_D / (s C_OUT (gm_D + g_x + s C_G)), with g_x = x gm_D,
+
+which keeps 45 deg, with the path's own poles well above the crossover, while 100 beta g C_G gm_D <= 1.41 C_OUT (gm_D + g_x)^2. For a slope of 0.3 mS that needs x of 2.4 at 0.1 mA on ff_hot and 0.4 at 1 mA. The dip path of that form kept 45 deg at 100 and 200 mV of offset at every corner and load, but the release path missed it near its onset (10.7 deg at ff_hot and 0.1 mA). The step at ss_hot with VIN = 1.8 V read 317 mV at best against 250 mV. In weak inversion a conductance of x gm_D costs x times the diode current, and the cap that stops the copy at heavy load moves the onset. A proportional path with an integral feed into Cz is then bounded by its crossover f_c: a ramp of a A/s leaves an error of 3 a / ((2 pi f_c)^2 C_OUT), which is 109 mV for 9 mA/us and 243 mV for 20 mA/us at f_c = 5 MHz, before the dead zone and the onset. That form is not kept, and its block and AC decks are not in the repository.
