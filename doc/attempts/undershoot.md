@@ -165,3 +165,86 @@ The five corners of attempt 29, from `signoff sim signoff/macsel.toml dc loop ps
 | ss_cold | 177.0 mV | 152.3 mV | 334.2 mV | 227.4 mV |
 | ff_cold | 164.0 mV | 140.9 mV | 274.9 mV | 218.5 mV |
 | ff_hot | 177.6 mV | 147.8 mV | 294.0 mV | 237.8 mV |
+
+## Light-load support for the dip path
+
+With attempt 29 the 0.1 to 20 mA step still misses 250 mV at VIN = 1.8 V on every corner. At ss_hot with VIN = 1.8 V VOUT is lowest 240 ns after the edge begins, at 0.837 V, before the comparator has left its dead zone and while the lead gives about 14 uA at GATE. The attempts below try to give the dip path more current in the first 100 to 200 ns of a step from light load without adding gain to the loop it closes at heavy load.
+
+Each variant was simulated in hand-run copies of the run folders that the two commands below wrote, with the variant's devices added to the `transient_paths` (or, for attempts 31 and 32, a capacitor) in `cells.spice`, and the core extracted. Those copies are not kept. The figures are undershoot of the 1 to 10 mA step at ss_hot with VIN = 1.8 V, and undershoot and the `ringing_count` of `measure.fullrange` for the 0.1 to 20 mA step at ss_hot with VIN = 1.8 V. The fullrange bench at ff_cold with VIN = 3.3 V and its four mismatch samples was run only on attempt 44, through `signoff sim`; for the other attempts it was not run.
+
+| Run | Command | Wall time |
+|---|---|---|
+| Design at ss_hot | `signoff sim signoff/macsel.toml fullrange step --corner ss_hot --at vdd=1.8 --samples 0 -j 2 --out build/signoff/base_sshot` | 3 min 6 s |
+| Design at ff_cold | `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 2 --out build/signoff/base_ffcold` | 10 min 46 s |
+
+The design's figures from those runs are 207.8 mV on the 1 to 10 mA step and 363.2 mV on the 0.1 to 20 mA step at ss_hot (overshoot 237.1 mV, one extremum), and 216.2 mV at ff_cold with 225.0, 209.3, 256.5 and 250.9 mV in the four samples.
+
+### A capacitor from VSNS to GATE
+
+| Attempt | Change | 1 to 10 mA, ss_hot, 1.8 V | 0.1 to 20 mA, ss_hot, 1.8 V |
+|---|---|---|---|
+| 31 | 3 pF from VSNS to GATE | not run | 375.3 mV, 1 extremum |
+| 32 | 10 pF from VSNS to GATE | 240.1 mV | 392.0 mV, 3 extrema, and 254.8 mV of overshoot |
+
+Both sizes are worse than the design, and the waveforms show why. At 200 ns GATE and VOUT are where the design has them (1.025 V and 0.843 V with 10 pF), but VOUT goes on falling to 0.808 V at 295 ns, because the capacitor takes the later paths' current as well.
+
+The hand calculation bounds this idea. While the gate diode carries about 1 uA, GATE moves by the charge put on it, so a capacitor C_F from VOUT gives
+
+dV_GATE = (Q_paths + C_F dV_OUT) / (C_G + C_F).
+
+The design already moves GATE by 0.30 V while VOUT falls by 0.35 V, a ratio of 0.85, so C_F speeds GATE only if C_F / (C_G + C_F) exceeds 0.85, which is C_F above 5.7 C_G, about 23 pF at C_G = 4 pF. Above the output pole the same capacitor loads GATE with a conductance of 100 gm_D C_F / C_OUT, because VOUT follows GATE through the pass, and every current into GATE then moves the pass by 1 / (1 + 100 C_F / C_OUT) of what it did. At 23 pF that factor is 1/10, for the paths, the lead and the driver alike. No size of this capacitor helps, and the idea was dropped.
+
+### A second lead whose bias falls with the load
+
+A second capacitor C_L2 from VSNS feeds a common-gate NMOS on VC, as the first lead does, and a PMOS copy of the gate diode's current pushes into the lead's input, so that the common gate loses its bias as the load rises. At heavy load the lead is then off and adds nothing to the loop whose margin is short at 20 mA on ff_hot.
+
+| Attempt | Change | 1 to 10 mA, ss_hot, 1.8 V | 0.1 to 20 mA, ss_hot, 1.8 V |
+|---|---|---|---|
+| 33 | C_L2 = 0.5 pF at two units into the first lead's mirror XDLP, copy of half the diode's current filtered over 3 us, XDK two units wider | not run | 684.9 mV, 1 extremum |
+| 34 | Attempt 33 with 1 pF | not run | 647.2 mV, 33 extrema |
+| 35 | Own mirror, dead zone of half a unit and an output 20 times onto GATE, 1 pF | not run | 392.4 mV, 1 extremum |
+| 36 | Attempt 35 with 2 pF | not run | 456.9 mV, 17 extrema |
+| 37 | Attempt 35 with 4 pF | not run | 648.5 mV, 28 extrema |
+| 38 | Attempt 35 with a feed into the Cz mirror of 10 times the lead's input | not run | 342.3 mV, 1 extremum |
+| 39 | Attempt 38 with 2 pF | not run | 288.2 mV, 11 extrema |
+| 40 | Attempt 39 with a feed of 20 times | not run | 249.9 mV, 8 extrema |
+| 41 | Attempt 40 with the output onto GATE 10 times | not run | 249.7 mV, 7 extrema |
+| 42 | Attempt 40 with the output 5 times and the feed 40 times | not run | 225.9 mV, 6 extrema, VOUT up to 1.64 V within the edge |
+| 43 | 3 pF, output 10 times, feed 30 times | not run | 215.5 mV, 11 extrema, VOUT up to 1.46 V |
+| 44 | 3 pF at four units, output 10 times, feed 20 times, the copy as wide as the gate diode and taken from GATE without a filter | 208.5 mV | 284.3 mV, 1 extremum |
+| 45 | Attempt 44 with 2 pF | not run | 294.9 mV, 1 extremum |
+| 46 | Attempt 45 with output 5 times and feed 10 times | not run | 311.4 mV, 1 extremum |
+| 47 | Attempt 45 with feed 40 times | not run | 268.3 mV, 3 extrema |
+| 48 | Attempt 44 with feed 30 times | not run | 269.9 mV, 3 extrema |
+| 49 | Attempt 44 with 4 pF | not run | 280.4 mV, 1 extremum |
+| 50 | Attempt 44 at six units with a copy 1.6 times the diode | not run | 293.0 mV, 1 extremum |
+
+Three failures shaped the form. Through the first lead's mirror, the copy's growth during the edge subtracted from the dip path's input, and VOUT fell to 0.52 V near the end of the edge (doc/failures/second_lead_mirror.md). With its own output but no feed into Cz, the lead held VOUT near 1.0 V for 200 ns and then let go, because a lead gives current only while VOUT falls. At the end of the edge GATE needs a steady sink of about 200 uA, the gate diode's current at 20 mA, and a lead supplies that only with VOUT falling at 200 uA / (100 k C_L2). Over the ramp that is the 10 nC of the edge on an effective 100 k C_L2, so the lead must hand the edge on to the driver through Cz, and the feed does that. With the feed, the lead's loop relaxed at 15 to 20 MHz until its bias was released by about 0.5 mA of load instead of a filtered copy (doc/failures/second_lead_relaxation.md).
+
+Attempt 44 keeps the lead's dead zone and the copy's gating out of the small-signal loop: at rest the lead's output node EG sits near 0.07 V, so none of the AC decks of `paths/paths.toml` sees it, and the margins of doc/transient.md hold for the dip path whatever its size. Its damping therefore rests on the transient benches alone.
+
+### Attempt 44 at the other points
+
+Attempt 44 was put into `circuit/transient_paths.spice` (the light-load lead, devices XCEL to XEZ, beside the dip path) and run through signoff on the extracted core. The 1 to 10 mA step comes from `signoff sim signoff/macsel.toml fullrange step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 4 -j 3 --out build/signoff/light_lead`, whose fullrange runs were stopped once the step runs had shown the fallback below. The fullrange figures come from `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 3 --out build/signoff/light_lead_ffcold` (8 min 19 s), the same command with `--corner ss_hot,ss_cold --at vdd=1.8 --samples 0 -j 2` (5 min 24 s) and with `--corner tt,ff_cold,ff_hot --at vdd=1.8 --samples 0 -j 1`. The fullrange bench at VIN = 3.3 V was not run on tt, ss_hot, ss_cold and ff_hot.
+
+| Corner | 1 to 10 mA, 1.8 V | 1 to 10 mA, 3.3 V | 0.1 to 20 mA, 1.8 V | 0.1 to 20 mA, 3.3 V |
+|---|---|---|---|---|
+| tt | 175.5 mV | 152.0 mV | 221.5 mV, 1 extremum | not run |
+| ss_hot | 208.3 mV | 162.8 mV | 283.8 mV, 1 extremum | not run |
+| ss_cold | 176.0 mV, operating point from the fallback | 150.8 mV | 261.0 mV, 3 extrema, operating point from the fallback | not run |
+| ff_cold | 163.0 mV | 139.6 mV | 185.5 mV, 1 extremum | 121.0 mV, 1 extremum |
+| ff_hot | 175.8 mV | 146.0 mV | 218.3 mV, 1 extremum | not run |
+
+The overshoot of the 1 to 10 mA step is 165 to 230 mV, as in the design. `signoff sim signoff/macsel.toml loop psrr --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2 --out build/signoff/light_lead_ac` gives a phase margin of 46.3 deg at worst (ff_hot, 0.1 mA, VIN = 3.3 V) and 42.7 dB of PSRR at 1 kHz at worst (ss_hot, 20 mA, VIN = 1.8 V), but the three loop runs and the psrr run at ss_cold with VIN = 1.8 V took their operating point from the fallback too. On the 0.1 to 20 mA step the overshoot is 188.4 mV at ff_cold with VIN = 3.3 V and 181 to 237 mV at VIN = 1.8 V, VOUT is within 1.1998 to 1.2008 V from 50 us after each edge, and the ripple is at most 2 uV.
+
+| Run at ff_cold, 3.3 V | Design | Attempt 44 | Extrema, attempt 44 |
+|---|---|---|---|
+| nominal | 216.2 mV | 121.0 mV | 1 |
+| sample 1 | 225.0 mV | 136.1 mV (fallback) | 3 |
+| sample 2 | 209.3 mV (fallback) | 117.7 mV (fallback) | 1 |
+| sample 3 | 256.5 mV | 209.9 mV | 5 |
+| sample 4 | 250.9 mV (fallback) | 178.4 mV | 1 |
+
+Attempt 44 meets `range_undershoot_mismatch` and lowers the 0.1 to 20 mA undershoot by 73 to 95 mV at every point where it was run, and meets 250 mV at tt, ff_cold and ff_hot with VIN = 1.8 V, but it is not kept. The step bench at ss_cold with VIN = 1.8 V, and the fullrange bench there, take their operating point from the transient fallback, which the design does not need at those points (doc/failures/light_lead_operating_point.md). ss_hot and ss_cold at VIN = 1.8 V still miss 250 mV, and sample 3 leaves 5 extrema after the rising edge, because the lead's first pulse turns VOUT up 90 ns into the edge, before the main dip (doc/failures/light_lead_first_pulse.md).
+
+The lead form is bounded as follows. With attempt 44 the lowest VOUT at ss_hot moves from 240 ns to about 370 ns after the edge begins, when the load is 7 mA and the lead has been released. There the gate pole is 5 to 13 MHz, and a lead of k C_L keeps a flat loop gain of 100 k C_L / C_OUT up to it. A gain above about 2 puts the crossover beyond twice the gate pole, where the lead's input pole (5 to 30 MHz for two to four units) and its mirror sit, which is why the first lead is held at k C_L = 5 pF and the dip path at 20 mA on ff_hot already has 35.3 deg. So a lead can serve only the first 100 to 200 ns, and the middle of the edge is left to the proportional slope and the driver's takeover through Cz, whose bounds are given in doc/transient.md (the damping bound and the feed's zero in doc/failures/feed_ringing.md). The next form to try should act there, for example a gate network that adds conductance at GATE while the dip path conducts, so that the slope's bound grows with (1 + g_x / gm_D).
