@@ -227,6 +227,21 @@ Attempt 44 keeps the lead's dead zone and the copy's gating out of the small-sig
 
 Attempt 44 was put into `circuit/transient_paths.spice` (the light-load lead, devices XCEL to XEZ, beside the dip path) and run through signoff on the extracted core. The 1 to 10 mA step comes from `signoff sim signoff/macsel.toml fullrange step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 4 -j 3 --out build/signoff/light_lead`, whose fullrange runs were stopped once the step runs had shown the fallback below. The fullrange figures come from `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 3 --out build/signoff/light_lead_ffcold` (8 min 19 s), the same command with `--corner ss_hot,ss_cold --at vdd=1.8 --samples 0 -j 2` (5 min 24 s) and with `--corner tt,ff_cold,ff_hot --at vdd=1.8 --samples 0 -j 1`. The fullrange bench at VIN = 3.3 V was not run on tt, ss_hot, ss_cold and ff_hot.
 
+These are the devices of attempt 44, added inside `transient_paths` after the dip path's outputs.
+
+```
+XCEL VSNS EL cap_cmim w=44.7u l=44.7u
+XELS EL NB VSS VSS sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XELG ED VC EL VSS sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XELC EL GATE VIN VIN sg13_hv_pmos w=32u l=0.5u ng=2 as=10.88p ad=6.08p ps=66.72u pd=33.52u
+XEP ED ED VIN VIN sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XEB EG ED VIN VIN sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XEK EG NB VSS VSS sg13_hv_nmos w=18u l=2u as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XEN EG EG VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEO GATE EG VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=11.36u
+XEZ DP EG VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+```
+
 | Corner | 1 to 10 mA, 1.8 V | 1 to 10 mA, 3.3 V | 0.1 to 20 mA, 1.8 V | 0.1 to 20 mA, 3.3 V |
 |---|---|---|---|---|
 | tt | 175.5 mV | 152.0 mV | 221.5 mV, 1 extremum | not run |
@@ -236,6 +251,17 @@ Attempt 44 was put into `circuit/transient_paths.spice` (the light-load lead, de
 | ff_hot | 175.8 mV | 146.0 mV | 218.3 mV, 1 extremum | not run |
 
 The overshoot of the 1 to 10 mA step is 165 to 230 mV, as in the design. `signoff sim signoff/macsel.toml loop psrr --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2 --out build/signoff/light_lead_ac` gives a phase margin of 46.3 deg at worst (ff_hot, 0.1 mA, VIN = 3.3 V) and 42.7 dB of PSRR at 1 kHz at worst (ss_hot, 20 mA, VIN = 1.8 V), but the three loop runs and the psrr run at ss_cold with VIN = 1.8 V took their operating point from the fallback too. On the 0.1 to 20 mA step the overshoot is 188.4 mV at ff_cold with VIN = 3.3 V and 181 to 237 mV at VIN = 1.8 V, VOUT is within 1.1998 to 1.2008 V from 50 us after each edge, and the ripple is at most 2 uV.
+
+The dip AC deck, `signoff sim paths/paths.toml dip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=100u,1m,20m -j 2 --out build/signoff/light_lead_dip2`, finished only its tt and ss_hot points before this record was written. Its ss_cold points took every operating point from the fallback and had not finished, and the ff_cold and ff_hot points were not run, so the margin at 20 mA on ff_hot is not known for attempt 44. The design was not run with this deck on the same commit, so the figures below are not compared with the table in doc/transient.md.
+
+| Corner | Load | Dip, 30 uA | Dip, 100 uA |
+|---|---|---|---|
+| tt | 0.1 mA | 53.4 deg | 57.5 deg |
+| tt | 1 mA | 74.1 deg | 75.1 deg |
+| tt | 20 mA | 64.5 deg | 59.6 deg |
+| ss_hot | 0.1 mA | 54.0 deg | 58.2 deg |
+| ss_hot | 1 mA | 73.4 deg | 72.1 deg |
+| ss_hot | 20 mA | 74.2 deg | 61.7 deg |
 
 | Run at ff_cold, 3.3 V | Design | Attempt 44 | Extrema, attempt 44 |
 |---|---|---|---|
