@@ -131,7 +131,7 @@ The sink keeps 45 deg while it carries 5 to 10 mA, except at ff_cold with 10 mA 
 
 ## A second idea: conductance at GATE
 
-Before the lead, the third form was built with conductance at GATE that rises while a path acts (undershoot attempts GATE_FIRST to GATE_LAST, overshoot attempts of the same numbers). Each path compared VFB with VREFS in a PMOS differential pair ratioed 1:8, and the current above its dead zone was mirrored onto GATE. A PMOS copy of half the gate diode's width, with its gate on GATE, was switched in by the conducting path, so that the GATE current fell by x gm_D per volt of GATE. The loop that a path then closes is
+Before the lead, the third form was built with conductance at GATE that rises while a path acts (undershoot attempts 51 to 63, overshoot attempts of the same numbers). Each path compared VFB with VREFS in a PMOS differential pair ratioed 1:8, and the current above its dead zone was mirrored onto GATE. A PMOS copy of half the gate diode's width, with its gate on GATE, was switched in by the conducting path, so that the GATE current fell by x gm_D per volt of GATE. The loop that a path then closes is
 
 T_path(s) = 100 beta g gm_D / (s C_OUT (gm_D + g_x + s C_G)), with g_x = x gm_D,
 

@@ -142,3 +142,20 @@ Attempt 34 comes from `signoff sim signoff/macsel.toml fullrange step --corner t
 | ff_hot | 204.4 mV | 215.0 mV | 1 | 1 | 184.8 mV | 175.9 mV |
 
 The four mismatch samples at ff_cold with VIN = 3.3 V (`signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 1`) give 133.1 to 242.4 mV of overshoot and 1 to 3 extrema. Newton found the operating point of every run.
+
+## A second idea: conductance at GATE while a path acts
+
+The release path of the third form is a differential pair like the dip path, whose output sources into GATE through a PMOS mirror and drains Cz, and a copy of the gate diode adds to its diode node while it conducts, which lifts gm_D as the path takes current away from the diode. The release sink of attempt 23 is unchanged. The attempts share their numbers with doc/attempts/undershoot.md (attempts 51 to 63), where the dip path of each is described, and the commands are the same.
+
+| Attempt | Release path | 10 to 1 mA, ss_hot, 1.8 V | 20 to 0.1 mA, ff_cold, 3.3 V | 20 to 0.1 mA, ss_hot, 1.8 V |
+|---|---|---|---|---|
+| 51 | Second form's release path | 196 mV | 1047 mV, limit cycle | 381 mV |
+| 52 | Pair with a 6-unit tail, 1:8, 4.2 kOhm, mirrored 10 times, Cz drain a tenth of the GATE current | 233 mV | 213 mV | 434 mV |
+| 54 | As 52, with a copy capped at half its mirror current | 272 mV | 334 mV, 34 extrema | 413 mV |
+| 55 | Cz drain twice the GATE current | 279 mV | limit cycle | not run |
+| 56 | Mirror 6 times, Cz drain equal to the GATE current | 274 mV | 252 mV, 29 extrema | 373 mV |
+| 58 | 8.3 kOhm, copy fed an eighth of a unit at rest | 268 mV | 232 mV, 23 extrema | 371 mV |
+| 59 | Thin-oxide mirror through a cascode | 237 mV | 177 mV, 35 extrema | 307 mV |
+| 60 | 16.6 kOhm, copy fed a quarter unit at rest (kept on that form) | 255 mV | 201 mV, 13 extrema | 369 mV |
+
+With attempt 60 the 10 to 1 mA release at ss_hot and VIN = 1.8 V is 5 mV over its row, where the second form met it at 196 mV, and the release from 20 mA stays over its row at ss_hot. In four mismatch samples at ff_cold and VIN = 3.3 V the release from 20 mA overshoots by 113 to 359 mV. The release path's slope was halved twice to keep its loop damped, which leaves the charge to the sink and to the drain of Cz.

@@ -274,3 +274,43 @@ The dip AC deck, `signoff sim paths/paths.toml dip --corner tt,ss_hot,ss_cold,ff
 Attempt 44 meets `range_undershoot_mismatch` and lowers the 0.1 to 20 mA undershoot by 73 to 95 mV at every point where it was run, and meets 250 mV at tt, ff_cold and ff_hot with VIN = 1.8 V, but it is not kept. The step bench at ss_cold with VIN = 1.8 V, and the fullrange bench there, take their operating point from the transient fallback, which the design does not need at those points (doc/failures/light_lead_operating_point.md). ss_hot and ss_cold at VIN = 1.8 V still miss 250 mV, and sample 3 leaves 5 extrema after the rising edge, because the lead's first pulse turns VOUT up 90 ns into the edge, before the main dip (doc/failures/light_lead_first_pulse.md).
 
 The lead form is bounded as follows. With attempt 44 the lowest VOUT at ss_hot moves from 240 ns to about 370 ns after the edge begins, when the load is 7 mA and the lead has been released. There the gate pole is 5 to 13 MHz, and a lead of k C_L keeps a flat loop gain of 100 k C_L / C_OUT up to it. A gain above about 2 puts the crossover beyond twice the gate pole, where the lead's input pole (5 to 30 MHz for two to four units) and its mirror sit, which is why the first lead is held at k C_L = 5 pF and the dip path at 20 mA on ff_hot already has 35.3 deg. So a lead can serve only the first 100 to 200 ns, and the middle of the edge is left to the proportional slope and the driver's takeover through Cz, whose bounds are given in doc/transient.md (the damping bound and the feed's zero in doc/failures/feed_ringing.md). The next form to try should act there, for example a gate network that adds conductance at GATE while the dip path conducts, so that the slope's bound grows with (1 + g_x / gm_D).
+
+## A second idea: conductance at GATE while a path acts
+
+Before the lead, the third form was built in `circuit/transient_paths.spice` with conductance at GATE while a path acts (doc/transient.md, "A second idea: conductance at GATE"). Each attempt below changed only that block, and neither the block nor its AC decks are kept. The two points that bound the design were run for every attempt with `signoff sim signoff/macsel.toml step --corner ss_hot --at vdd=1.8` and `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3`, and the step across the whole range at the other bounding supply with `signoff sim signoff/macsel.toml fullrange --corner ss_hot --at vdd=1.8`, all on the extracted core (fingers merged) with every other block on the schematic. Those fullrange runs are nominal, without mismatch samples, except where the text says otherwise. The AC runs of the paths' loops use the decks of `paths/` (doc/transient.md).
+
+| Attempt | Dip path | 1 to 10 mA, ss_hot, 1.8 V | 0.1 to 20 mA, ff_cold, 3.3 V | 0.1 to 20 mA, ss_hot, 1.8 V | Loop at full slope |
+|---|---|---|---|---|---|
+| 51 | Second form's comparator (20 um at 1 uA, 3 kOhm), 4 um diode mirrored 8 times, a 6 um copy of the gate diode through 270 kOhm taken from the diode node without a cap, Cz fed twice the GATE current | 253 mV | 1194 mV, VOUT in an 8 MHz limit cycle between 0.04 and 3.06 V (doc/failures/path_ringing_third_form.md) | 387 mV | 22.5, 14.2 and 15.8 deg at 0.1, 1 and 20 mA, tt |
+| 52 | Differential pair with a 12-unit tail, 1:8, 4.2 kOhm; 8 um diode mirrored 10 times; 15 um copy capped at half the path's mirror current; Cz fed once the GATE current | 250 mV | 269 mV | 440 mV | 48.1, 40.5 and 74.0 deg at tt (offset 100 mV); 14.9 and 32.1 deg at 50 mV of offset |
+| 53 | Second form's comparators with a resistor in the follower's source matching the comparator's, 20 kOhm, copy capped at twice the path current | VOUT in a 10 us relaxation oscillation from the start (doc/failures/release_copy_latch.md) | not run | not run | dip 44.9 to 57.9 deg at 0.1 mA and 87 to 95 deg at 20 mA, tt; the 1 mA runs fell back to the transient operating point (doc/failures/copy_source_newton.md) |
+| 54 | Attempt 52's pair with a thin-oxide diode (1 um) mirrored 6 times through a cascode, copy capped at half a unit through 18 kOhm, Cz fed 3.3 times the GATE current | 272 mV | 258 mV, 34 extrema beyond 25 mV after the release | 441 mV | not run |
+| 55 | Attempt 54 with Cz fed 6.7 times the GATE current and the release path draining twice its own | 281 mV | limit cycle after the release (doc/failures/strong_cz_feed.md) | not run | not run |
+| 56 | Attempt 54 with the release mirror at 6 times and its Cz drain equal to its GATE current | 272 mV | 258 mV, 29 extrema after the release | 441 mV | dip 42.3 deg at worst (ff_hot, 0.1 mA), release -39.6 deg (ff_cold, 0.1 mA, 50 mV of offset) |
+| 57 | Attempt 56 with the copy capped at one unit | 340 mV | not run | not run | dip 49.9 deg at worst (tt, ss_hot, ff_hot) |
+| 58 | Attempt 56 with the copy capped at three quarters of a unit | 306 mV | 271 mV, 23 extrema after the release | 468 mV | dip 46.4 deg at worst over the five corners |
+| 59 | Attempt 58 with a thin-oxide release mirror | 288 mV | 271 mV, 35 extrema after the release | 449 mV, VOUT settled at 1.177 V | release -8 to 34 deg at 50 mV of offset |
+| 60 | Attempt 58 with the release path at 16.6 kOhm and its copy fed a quarter unit at rest (kept on that form) | 306 mV | 271 mV, 13 extrema after the release | 468 mV | see doc/transient.md |
+| 61 | Attempt 60 with the mirror at 12 times and the degeneration at 8.3 kOhm, then 25 kOhm | not run | not run | not run | dip 24 to 49 deg at 8.3 kOhm; at 25 kOhm the path conducted at rest on ff_hot (doc/failures/degenerated_dead_zone.md) |
+| 62 | Attempt 60 with both dead zones raised (dip 1.75 times its rest current, sinks 75 and 40 um2) | 395 mV | 343 mV nominal, 321 to 358 mV in four samples | not run | not run |
+| 63 | Attempt 60 with a quarter unit into the dip output's cascode source and quarter-unit pull-ups on both feed mirrors (kept on that form, doc/failures/dip_path_rest_leakage.md) | 317 mV | 293 mV, 14 extrema after the release | not run | see doc/transient.md |
+
+The AC runs of attempts 51 and 52 are `signoff sim paths/paths.toml dip --corner tt --at iload=100u,1m,20m` (and `release`, and `--at offset=50m,150m,200m` for attempt 52), and those of attempts 56 to 61 the same command over the five corners and at offsets of 50, 100 and 200 mV.
+
+Attempt 63 was kept on that form. Attempt 60 sank the thin-oxide mirror's leakage from GATE at ff_hot and passed the diode node's subthreshold current into NZ, which moved VOUT by up to 18 mV at ff_hot and by 32 mV in one mismatch sample at ff_cold (doc/failures/dip_path_rest_leakage.md). The rest holding of attempt 63 removes that and costs 10 mV on the step at ss_hot and 21 mV on the step to 20 mA at ff_cold, because the feed into Cz now starts a quarter unit later. Its second bounding point under mismatch comes from `signoff sim signoff/macsel.toml fullrange --corner ff_cold --at vdd=3.3 --samples 4 -j 2`. Adding a device changes the order of the mismatch draws, so its samples are other draws than those of attempts 60 and 62.
+
+| Sample | Undershoot | Overshoot | VOUT 50 us after each edge | Extrema beyond 25 mV after the step, the release |
+|---|---|---|---|---|
+| nominal | 293 mV | 206 mV | 1.2006 to 1.2008 V | 3, 14 |
+| 1 | 286 mV | 408 mV | 1.2026 to 1.2029 V | 5, 45 |
+| 2 | 287 mV | 210 mV | 1.1969 to 1.1972 V | 3, 11 |
+| 3 | 294 mV | 448 mV | 1.1992 to 1.1995 V | 5, 60 |
+| 4 | 340 mV | 153 mV | 1.2306 to 1.2315 V | 3, 0 |
+
+No sample locks into a limit cycle, and the ripple over the last 20 us is 13 uV at most (sample 4). The extrema were counted from the waveforms with a hysteresis of 5 mV, because the project had no measurement for them then. The ringing after the release comes from the release path, whose loop had less than 45 deg near its onset, and from the sink, and the second form rang there too (17 extrema at the nominal point). Sample 4 holds VOUT 31 mV high at both loads. With attempt 60, raising the dip path's dead zone (attempt 62) left the same sample's offset unchanged, so its cause lies outside the dip path's comparator, and it was not found.
+
+Rule 3 is met by the dip path at every corner and load at 100 and 200 mV of offset, and at 50 mV everywhere but at tt and 0.1 mA (43.0 deg), and the gate conductance is what makes that possible at 0.1 mA. The release path missed it near its onset, down to 10.7 deg at ff_hot and 0.1 mA. Two variants of the idea (attempts 51 and 52) missed the step at ss_hot or the damping, and the hand calculation below bounds the form. The specification's step is missed at ss_hot with VIN = 1.8 V by 67 mV, and the range undershoot is missed everywhere these points were run.
+
+A copy of the gate diode lifts gm_D only while it carries current, and the path must deliver that current before it acts. In weak inversion a conductance of x gm_D costs x times the diode current, so at 1 mA the x of 0.4 that the dip path needs costs 4 uA of GATE current, and the cap that stops the copy at heavy load moves the onset by the cap itself, 20 to 40 mV of VFB. The path's own poles then set the crossover. With 45 deg or more at full slope, the AC runs of the design cross between 1 and 11 MHz. A proportional slope with an integral feed into Cz is damped only while the feed's zero stays a factor of about three below that crossover, so the integral gain is at most G_p omega_c / 3 = (2 pi f_c)^2 C_OUT / 3, and a ramp of a A/s leaves an error of 3 a / ((2 pi f_c)^2 C_OUT). At f_c = 5 MHz that is 109 mV for 9 mA/us and 243 mV for 20 mA/us, before the dead zone, the onset of the copy and the light-load start, where the crossover falls to about 2 MHz. The measured 317 mV (1 to 10 mA, ss_hot) and 293 mV (0.1 to 20 mA, ff_cold) lie above that bound by about the onset.
+
+The lead from dVOUT/dt, the other form of rule 3, became the design (attempts 16 to 30).
