@@ -18,16 +18,17 @@ XMP SX PB VIN VIN sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * comparator and dead zone
 * sixteen followers wide, rests at 2 uA, so that its excess lifts SD within about 150 ns
 XMC SD VREFS SS VIN sg13_hv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-* 1.5 times the rest current: the dead zone, 0.41 n Vt on VFB, must exceed the offsets
-* of the follower and the amplifier, so that the sink draws nothing at rest
-XMK SD NB VSS VSS sg13_hv_nmos w=8.76u l=2u as=2.978p ad=2.978p ps=18.2u pd=18.2u
+* twice the rest current: the dead zone, 0.69 n Vt or about 23 mV on VFB at 27 C, must
+* exceed the amplifier's offset as well as the follower's, because a sink held on at rest
+* draws from VOUT and the monitor reads it as load
+XMK SD NB VSS VSS sg13_hv_nmos w=11.68u l=2u as=3.971p ad=3.971p ps=24.04u pd=24.04u
 * long diode, so a few microamperes above the dead zone open the switch
 XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * lead
-* Couples 0.4 of a VOUT rise onto SD and puts a zero near the SD pole. Without it the
-* SD pole and VOUT form two integrators, and a faster comparator rings with them.
-XCML VOUT SD cap_cmim w=31.6u l=31.6u
+* Puts a zero near the SD pole. Without it the SD pole and VOUT form two integrators, and
+* a faster comparator rings with them; at 1.5 pF it lifted the overshoot from 20 mA.
+XCML VOUT SD cap_cmim w=25.8u l=25.8u
 
 * sink
 * 0.6 um long, because SD is no longer held under 1.2 V; about 10 mA with SD near 1.1 V
