@@ -27,7 +27,8 @@ XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * lead
 * Puts a zero near the SD pole. Without it the SD pole and VOUT form two integrators, and
-* a faster comparator rings with them; at 1.5 pF it lifted the overshoot from 20 mA.
+* a faster comparator rings with them. 1 pF, because a larger lead raises the overshoot
+* of a release from 20 mA.
 XCML VOUT SD cap_cmim w=25.8u l=25.8u
 
 * sink
