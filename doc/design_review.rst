@@ -31,8 +31,8 @@ R13 to R17 (third table), whose figures come from the same run.
        droop, so the linear loop alone gives 0.34 to 0.9 V of undershoot.
      - Blocks undershoot
      - First a dip boost coupled to VSNS, which failed as F2 and F3 show; now
-       the DC-coupled dip path of F2. Still missed at ss_hot and at ss_cold
-       with VIN = 1.8 V; listed in ``signoff/pending``.
+       the DC-coupled dip path of F2, and since F8 the third form of the
+       transient paths, which meets the row at every corner.
      - Row ``undershoot`` (step bench), every corner, both VIN ends
    * - R2
      - VIN = 1.8 V, ss_cold: a pair in moderate inversion does not fit, and a
@@ -135,7 +135,7 @@ Second round
        (``circuit/release_sink.spice``) pulls VOUT down, capped at 160 times a
        copy of the driver current. The overshoot is 124 to 196 mV, met at
        every point (doc/attempts/overshoot.md, attempt 23). The release from
-       20 mA still overshoots 382 mV at ss_hot; listed in ``signoff/pending``.
+       20 mA is met since the sink of F9 (overshoot attempts 31 to 35).
      - Row ``overshoot`` (step bench), every corner, both VIN ends
    * - F2
      - 1 to 10 mA step, ss_cold, 1.8 V: the dip path's PMOS cascode barely
@@ -145,8 +145,8 @@ Second round
        source a folded follower holds one VSG above VREFS, with a dead zone of
        1.25 times the comparator's rest current, and sinks 20 times the excess
        from GATE. No device depends on VIN - PCAS. The ss_cold collapse is
-       gone (257 mV at 1.8 V), but 319 mV remains at ss_hot, where the path
-       runs out of headroom near 45 uA; listed in ``signoff/pending``.
+       gone (257 mV at 1.8 V), but 319 mV remained at ss_hot, where the path
+       ran out of headroom near 45 uA. F8 gives the form that meets it.
      - Row ``undershoot`` at ss_cold and ss_hot, 1.8 V
    * - F3
      - 20 to 0.1 mA release, any corner: the coupled detectors read VOUT's
@@ -156,8 +156,8 @@ Second round
      - No path remembers VOUT. After the release VOUT settles within a few
        microvolts at every point, and it is back in the regulation band 50 us
        after every edge. At ff_cold and 3.3 V the dip path still rings on the
-       step up (doc/failures/light_load_dip.md), so ``range_undershoot`` stays
-       listed in ``signoff/pending``.
+       step up (doc/failures/light_load_dip.md). F9 gives the form that damps
+       it; ``range_undershoot`` stays listed in ``signoff/pending``.
      - Rows ``range_ripple``, ``range_recovery``, ``range_undershoot`` and
        ``range_overshoot`` (fullrange bench), every corner, both VIN ends
    * - F4
@@ -176,10 +176,10 @@ Second round
        ``rshunt=1e12`` lets Newton solve the stacked off devices of the new
        paths at ff_cold. The 1 ms fallback stays as a last resort. With the
        release sink of attempt 11 no run at the five corners used it; the
-       wider sink of attempt 23 brings it back in 38 of 174 runs, with the
-       cause not found (doc/failures/operating_point.md).
+       wider sink of attempt 23 brought it back in 38 of 174 runs; F10 gives
+       what removed it (doc/failures/operating_point.md).
      - signoff's transient-fallback note in ``signoff run
-       signoff/macsel.toml`` (present today); doc/crossed_corners.md
+       signoff/macsel.toml``; doc/crossed_corners.md
    * - F6
      - Ground current at tt: 178 uA, 100 uA of it in the dip detector.
      - Erodes ground_current
@@ -253,7 +253,7 @@ Second round
      - Third form of the transient paths in ``circuit/transient_paths.spice``:
        a comparator into a common-gate input held near 0.25 V, and a lead
        from VSNS that puts a zero at or below the gate pole
-       (doc/transient.md). The step reads UNDERSHOOT_WORST. The 0.1 to 20 mA
+       (doc/transient.md). The step reads 207.9 mV at worst (ss_hot, VIN = 1.8 V). The 0.1 to 20 mA
        step still misses at VIN = 1.8 V; listed in ``signoff/pending``.
      - Row ``undershoot`` (step bench); the dip and release AC runs of
        ``paths/paths.toml`` at 0.1, 1 and 20 mA on every corner
@@ -264,9 +264,11 @@ Second round
      - Blocks holding VOUT
      - Each path is damped at full slope, their dead zones do not overlap,
        and the release sink's comparator has headroom, a lead and a feed out
-       of Cz (overshoot attempts 31 to 33). No edge leaves more than RINGING_WORST
-       extrema beyond 25 mV at the ten points or in the four samples. Two
-       samples miss the 250 mV undershoot; listed in ``signoff/pending``.
+       of Cz (overshoot attempts 31 to 35). No point or sample locks into a
+       limit cycle, and the release from 20 mA is met everywhere. The ten
+       points leave at most 4 extrema beyond 25 mV (ss_cold, VIN = 1.8 V, one
+       over the row) and the four samples at most 5. One sample misses the
+       250 mV undershoot. Both rows are listed in ``signoff/pending``.
      - Rows ``range_ringing``, ``range_undershoot_mismatch``,
        ``range_ripple_mismatch`` and the other ``range_`` rows
    * - F10
@@ -276,7 +278,10 @@ Second round
      - Every node of the paths rests on a device that conducts, and the
        sink's feed out of Cz has its gate coupled to SD through a capacitor
        and resting at VSS (doc/failures/sink_feed_operating_point.md).
-       FALLBACK_RESULT
+       No bench run of ``signoff run signoff/macsel.toml`` takes the fallback.
+       One ngspice run inside the model bench still does (the core's gate
+       ramp at ss_cold, which starts with the pass off); listed in
+       ``signoff/pending``.
      - signoff's fallback note in ``signoff run signoff/macsel.toml``
    * - F11
      - Monitor mismatch, 16 seeds: sigma 2.7 % at 2 mA and 1.3 % at 20 mA,
@@ -285,8 +290,9 @@ Second round
      - Erodes monitor_gain_mismatch and the trim budget
      - The spread is attributed by device group from 64 seeds
        (``make spread-record``, doc/monitor_spread.md); the sense fingers
-       carry most of it. The paths and the sink draw at most SINK_REST from VOUT
-       at rest in any sample.
+       carry most of it: 2.32 % sigma at 2 mA and 1.06 % at 20 mA. The sink's
+       dead zone now lies above the amplifier's offset, and it draws at most
+       53 pA from VOUT in any sample; the paths draw nothing from VOUT.
      - Row ``monitor_gain_mismatch``; the ``monitor_spread`` record
    * - R13
      - VSEL tap switch: an hv NMOS gated by a 1.2 V bit with its source at
@@ -322,5 +328,5 @@ Second round
      - An amplifier tail that follows the driver copy moves the 20 mA
        crossover onto the gate pole.
      - Blocks phase_margin at 20 mA
-     - The tail is fixed. The phase margin at 20 mA is at least PM20_WORST.
+     - The tail is fixed. The phase margin at 20 mA is 51.5 deg at worst (ff_cold, VIN = 3.3 V).
      - Row ``phase_margin`` at 20 mA

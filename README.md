@@ -15,7 +15,7 @@ VREF -[10k]-+--[soft start]--+ VREFS                VIN -----+-------------+----
 [bias: beta multiplier, start-up, cascode biases] feeds every block
 ```
 
-The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference VREFS through PMOS comparators. Each comparator feeds a low-voltage input held near 0.25 V by a common-gate NMOS, and a capacitor from VSNS adds a lead on the falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
+The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference VREFS through PMOS comparators. Each comparator feeds a low-voltage input held near 0.25 V by a common-gate NMOS, and a capacitor from VSNS adds a lead on the falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current, and a replica of its switch takes current out of Cz while it conducts. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
 
 ## Results
 
@@ -27,33 +27,36 @@ The table lists every row of `signoff/macsel.limits.toml` and the project's own 
 | Row | Limit | Worst | Where | Core | Status |
 |---|---|---|---|---|---|
 | vout_regulation | 1.164 to 1.236 V | 1.201 V | ff_hot vdd=3.3 | extracted, fingers merged | met |
-| loop_gain_dc | at least 50 dB | 84.74 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
-| phase_margin | at least 45 deg | 46.23 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
-| undershoot | at most 250 mV | 318.6 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
-| psrr_1k | at least 40 dB | 43.65 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
-| monitor_gain | -10 to 10 % | 1.476 % | ff_hot vdd=3.3 | extracted, fingers merged | met |
-| monitor_gain_mismatch | -10 to 10 % | 5.704 % | tt vdd=3.3 sample 6 | extracted, fingers merged | met |
-| ground_current | at most 200 uA | 35.44 uA | tt vdd=3.3 | extracted, fingers merged | met |
-| psrr_100k (stretch) | at least 20 dB | 8.35 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | missed |
-| ground_current_low (stretch) | at most 100 uA | 35.44 uA | tt vdd=3.3 | extracted, fingers merged | met |
-| function_vout_typical | at most 3 % | 0.04235 % | tt | extracted, fingers merged | met |
+| loop_gain_dc | at least 50 dB | 84.41 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
+| phase_margin | at least 45 deg | 46.65 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
+| undershoot | at most 250 mV | 207.9 mV | ss_hot vdd=1.8 | extracted, fingers merged | met |
+| psrr_1k | at least 40 dB | 42.72 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | met |
+| monitor_gain | -10 to 10 % | 1.473 % | ff_hot vdd=3.3 | extracted, fingers merged | met |
+| monitor_gain_mismatch | -10 to 10 % | 4.194 % | tt vdd=3.3 sample 11 | extracted, fingers merged | met |
+| ground_current | at most 200 uA | 46.61 uA | tt vdd=3.3 | extracted, fingers merged | met |
+| psrr_100k (stretch) | at least 20 dB | 8.266 dB | ss_hot iload=20m vdd=1.8 | extracted, fingers merged | missed |
+| ground_current_low (stretch) | at most 100 uA | 46.61 uA | tt vdd=3.3 | extracted, fingers merged | met |
+| function_vout_typical | at most 3 % | 0.04234 % | tt | extracted, fingers merged | met |
 | function_monitor_typical | -10 to 10 % | 1.046 % | tt | extracted, fingers merged | met |
-| function_vout | at most 3 % | 0.1005 % | ff_hot | extracted, fingers merged | met |
-| function_monitor | -10 to 10 % | 1.476 % | ff_hot | extracted, fingers merged | met |
-| sense_phase_margin | at least 45 deg | 85.51 deg | ff_cold iload=2m vdd=3.3 | extracted, fingers merged | met |
+| function_vout | at most 3 % | 0.1094 % | ff_hot | extracted, fingers merged | met |
+| function_monitor | -10 to 10 % | 1.473 % | ff_hot | extracted, fingers merged | met |
+| sense_phase_margin | at least 45 deg | 85.55 deg | ff_cold iload=2m vdd=3.3 | extracted, fingers merged | met |
 | startup_overshoot | at most 1.3 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
 | startup_settled | 1.164 to 1.236 V | 1.201 V | ff_cold temp=125 vdd=3.3 | extracted, fingers merged | met |
-| model_undershoot | -20 to 20 % | 3.811 % | ss_cold | extracted, fingers merged | met |
-| overshoot | at most 250 mV | 195.8 mV | ss_hot vdd=1.8 | extracted, fingers merged | met |
-| sense_phase_margin_light | at least 45 deg | 80.56 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
-| range_undershoot | at most 250 mV | 1154 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
-| range_overshoot | at most 250 mV | 382.1 mV | ss_hot vdd=3.3 | extracted, fingers merged | missed |
+| model_undershoot | -20 to 20 % | -2.109 % | ff_hot | extracted, fingers merged | met |
+| overshoot | at most 250 mV | 237.3 mV | ss_hot vdd=3.3 | extracted, fingers merged | met |
+| sense_phase_margin_light | at least 45 deg | 80.6 deg | ff_hot iload=100u vdd=3.3 | extracted, fingers merged | met |
+| range_undershoot | at most 250 mV | 363.3 mV | ss_hot vdd=1.8 | extracted, fingers merged | missed |
+| range_overshoot | at most 250 mV | 247.7 mV | ss_hot vdd=3.3 | extracted, fingers merged | met |
 | range_recovery | 1.164 to 1.236 V | 1.201 V | ff_hot vdd=3.3 | extracted, fingers merged | met |
-| range_ripple | at most 10 mV | 0.003869 mV | ss_cold vdd=1.8 | extracted, fingers merged | met |
+| range_ripple | at most 10 mV | 0.00237 mV | ss_cold vdd=1.8 | extracted, fingers merged | met |
+| range_ringing | at most 3  | 4  | ss_cold vdd=1.8 | extracted, fingers merged | missed |
+| range_undershoot_mismatch | at most 250 mV | 256.4 mV | ff_cold vdd=3.3 sample 3 | extracted, fingers merged | missed |
+| range_ripple_mismatch | at most 10 mV | 0.0002917 mV | ff_cold vdd=3.3 sample 4 | extracted, fingers merged | met |
 | core_ratio | -10 to 10 % | -0.04245 % | ff_cold iload=2m vdd=3.3 | extracted | met |
 <!-- end of results -->
 
-The step across the whole load range is the open part of the design. With the third form of the transient paths (`doc/transient.md`), `signoff sim signoff/macsel.toml step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` meets the specification's undershoot at every corner and both VIN ends (208 mV at worst, ss_hot with VIN = 1.8 V), but the 0.1 to 20 mA step still reaches 364 mV under (ss_hot, 1.8 V) and the release from 20 mA 430 mV over (ss_hot, 3.3 V). A lead large enough for the light-load start costs the margin of the path's loop at 20 mA, and the release path cannot turn the driver off within the edge; the attempts are recorded in `doc/attempts/`. The table above comes from the run before the third form and has not been regenerated. The phase margin at 0.1 mA on ff_hot is the tightest stability row, and PSRR at 1 kHz is lowest at VIN = 1.8 V on ss_hot, where the pass array nears the triode region. With the third form, Newton finds the operating point of every nominal run, and 4 runs of the monitor's mismatch samples at ss_cold with VIN = 1.8 V still take theirs from ngspice's transient fallback (`doc/failures/operating_point.md`).
+The step across the whole load range is the open part of the design. With the third form of the transient paths (`doc/transient.md`) and the present release sink, the specification's undershoot and overshoot are met at every corner and both VIN ends, and so is the release from 20 mA. The 0.1 to 20 mA step still misses 250 mV at VIN = 1.8 V and at ss_hot with VIN = 3.3 V, because VOUT is lowest about 200 ns into the edge, before the gate pole at 0.1 mA lets the pass follow, and one of the four mismatch samples at ff_cold misses it too. The release sink's dead zone lies above the amplifier's offset, so that the sink draws nothing from VOUT at rest, and that costs one extremum of ringing at ss_cold with VIN = 1.8 V. The attempts are recorded in `doc/attempts/`, and the open rows in `signoff/pending`. The phase margin at 0.1 mA on ff_hot is the tightest stability row, and PSRR at 1 kHz is lowest at VIN = 1.8 V on ss_hot, where the pass array nears the triode region. Newton finds the operating point of every bench run; one run inside the model bench still takes ngspice's transient fallback (`doc/failures/operating_point.md`).
 
 ## Use
 

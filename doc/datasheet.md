@@ -77,29 +77,32 @@ Rows that name both VIN ends run at 1.8 V and at 3.3 V at every corner, in place
 | Row | Limit | At tt | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
 | vout_regulation | 1.164 to 1.236 V | 1.2 to 1.201 V | 1.201 V | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
-| loop_gain_dc | at least 50 dB |  | 84.74 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | met |
-| phase_margin | at least 45 deg | 53.55 to 73.76 deg | 46.23 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
-| undershoot | at most 250 mV | 198.3 to 226.9 mV | 318.6 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | missed |
-| psrr_1k | at least 40 dB | 50.65 to 59.56 dB | 43.65 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | met |
-| monitor_gain | -10 to 10 % | -0.5137 to 1.168 % | 1.476 % | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
-| monitor_gain_mismatch | -10 to 10 % | -3.032 to 5.704 % | 5.704 % | tt vdd=3.3 sample 6 | transistors, core extracted, fingers merged | met |
-| ground_current | at most 200 uA | 33.82 to 35.44 uA | 35.44 uA | tt vdd=3.3 | transistors, core extracted, fingers merged | met |
-| psrr_100k (stretch) | at least 20 dB | 13.69 to 23.99 dB | 8.35 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | missed |
-| ground_current_low (stretch) | at most 100 uA | 33.82 to 35.44 uA | 35.44 uA | tt vdd=3.3 | transistors, core extracted, fingers merged | met |
-| function_vout_typical | at most 3 % | 0.01776 to 0.04235 % | 0.04235 % | tt | transistors, core extracted, fingers merged | met |
+| loop_gain_dc | at least 50 dB |  | 84.41 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | met |
+| phase_margin | at least 45 deg | 53.46 to 73.52 deg | 46.65 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
+| undershoot | at most 250 mV | 152.3 to 175.7 mV | 207.9 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | met |
+| psrr_1k | at least 40 dB | 48.73 to 55.89 dB | 42.72 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | met |
+| monitor_gain | -10 to 10 % | -0.5137 to 1.168 % | 1.473 % | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
+| monitor_gain_mismatch | -10 to 10 % | -2.918 to 4.194 % | 4.194 % | tt vdd=3.3 sample 11 | transistors, core extracted, fingers merged | met |
+| ground_current | at most 200 uA | 44.17 to 46.61 uA | 46.61 uA | tt vdd=3.3 | transistors, core extracted, fingers merged | met |
+| psrr_100k (stretch) | at least 20 dB | 13.52 to 23.51 dB | 8.266 dB | ss_hot iload=20m vdd=1.8 | transistors, core extracted, fingers merged | missed |
+| ground_current_low (stretch) | at most 100 uA | 44.17 to 46.61 uA | 46.61 uA | tt vdd=3.3 | transistors, core extracted, fingers merged | met |
+| function_vout_typical | at most 3 % | 0.01769 to 0.04234 % | 0.04234 % | tt | transistors, core extracted, fingers merged | met |
 | function_monitor_typical | -10 to 10 % | -0.5041 to 1.046 % | 1.046 % | tt | transistors, core extracted, fingers merged | met |
-| function_vout | at most 3 % | 0.01776 to 0.04235 % | 0.1005 % | ff_hot | transistors, core extracted, fingers merged | met |
-| function_monitor | -10 to 10 % | -0.5041 to 1.046 % | 1.476 % | ff_hot | transistors, core extracted, fingers merged | met |
-| sense_phase_margin | at least 45 deg | 86.34 to 86.85 deg | 85.51 deg | ff_cold iload=2m vdd=3.3 | transistors, core extracted, fingers merged | met |
+| function_vout | at most 3 % | 0.01769 to 0.04234 % | 0.1094 % | ff_hot | transistors, core extracted, fingers merged | met |
+| function_monitor | -10 to 10 % | -0.5041 to 1.046 % | 1.473 % | ff_hot | transistors, core extracted, fingers merged | met |
+| sense_phase_margin | at least 45 deg | 86.37 to 86.89 deg | 85.55 deg | ff_cold iload=2m vdd=3.3 | transistors, core extracted, fingers merged | met |
 | startup_overshoot | at most 1.3 V | 1.2 to 1.201 V | 1.201 V | ff_cold temp=125 vdd=3.3 | transistors, core extracted, fingers merged | met |
 | startup_settled | 1.164 to 1.236 V | 1.2 to 1.201 V | 1.201 V | ff_cold temp=125 vdd=3.3 | transistors, core extracted, fingers merged | met |
-| model_undershoot | -20 to 20 % | 2.164 % | 3.811 % | ss_cold | model against transistors, core extracted, fingers merged | met |
-| overshoot | at most 250 mV | 152.6 to 154 mV | 195.8 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | met |
-| sense_phase_margin_light | at least 45 deg | 83.01 to 83.47 deg | 80.56 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
-| range_undershoot | at most 250 mV | 345.6 to 408.4 mV | 1154 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | missed |
-| range_overshoot | at most 250 mV | 234.4 to 244 mV | 382.1 mV | ss_hot vdd=3.3 | transistors, core extracted, fingers merged | missed |
+| model_undershoot | -20 to 20 % | -1.203 % | -2.109 % | ff_hot | model against transistors, core extracted, fingers merged | met |
+| overshoot | at most 250 mV | 199.9 to 204 mV | 237.3 mV | ss_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
+| sense_phase_margin_light | at least 45 deg | 83.05 to 83.51 deg | 80.6 deg | ff_hot iload=100u vdd=3.3 | transistors, core extracted, fingers merged | met |
+| range_undershoot | at most 250 mV | 227.7 to 293.8 mV | 363.3 mV | ss_hot vdd=1.8 | transistors, core extracted, fingers merged | missed |
+| range_overshoot | at most 250 mV | 210.2 to 221.3 mV | 247.7 mV | ss_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
 | range_recovery | 1.164 to 1.236 V | 1.2 to 1.201 V | 1.201 V | ff_hot vdd=3.3 | transistors, core extracted, fingers merged | met |
-| range_ripple | at most 10 mV | 0.001134 to 0.001165 mV | 0.003869 mV | ss_cold vdd=1.8 | transistors, core extracted, fingers merged | met |
+| range_ripple | at most 10 mV | 0.0006477 to 0.0006592 mV | 0.00237 mV | ss_cold vdd=1.8 | transistors, core extracted, fingers merged | met |
+| range_ringing | at most 3  | 1 to 3  | 4  | ss_cold vdd=1.8 | transistors, core extracted, fingers merged | missed |
+| range_undershoot_mismatch | at most 250 mV |  | 256.4 mV | ff_cold vdd=3.3 sample 3 | transistors, core extracted, fingers merged | missed |
+| range_ripple_mismatch | at most 10 mV |  | 0.0002917 mV | ff_cold vdd=3.3 sample 4 | transistors, core extracted, fingers merged | met |
 | core_ratio | -10 to 10 % | -0.03582 to 0.01947 % | -0.04245 % | ff_cold iload=2m vdd=3.3 | transistors, core extracted | met |
 <!-- end of datasheet results -->
 
@@ -110,11 +113,11 @@ Rows that name both VIN ends run at 1.8 V and at 3.3 V at every corner, in place
 <!-- model agreement: generated by scripts/results_table.py; do not edit by hand -->
 | Corner | Transistors | Model | Model less transistors |
 |---|---|---|---|
-| tt | 211.9 mV | 216.4 mV | +2.2 % |
-| ss_hot | 318.6 mV | 320.7 mV | +0.6 % |
-| ss_cold | 257.2 mV | 267.0 mV | +3.8 % |
-| ff_cold | 155.9 mV | 161.7 mV | +3.8 % |
-| ff_hot | 200.0 mV | 200.1 mV | +0.1 % |
+| tt | 163.8 mV | 161.9 mV | -1.2 % |
+| ss_hot | 207.9 mV | 208.1 mV | +0.1 % |
+| ss_cold | 175.8 mV | 174.0 mV | -1.0 % |
+| ff_cold | 139.9 mV | 141.2 mV | +0.9 % |
+| ff_hot | 146.2 mV | 143.1 mV | -2.1 % |
 <!-- end of model agreement -->
 
 ## Records on the model
@@ -133,7 +136,7 @@ The model's PSRR is within 3 dB of the transistors' at 1 kHz and 100 kHz and rea
 
 ![Load steps at the corners](plots/steps.png)
 
-The 1 to 10 to 1 mA step at the five corners. The undershoot and the overshoot are largest at ss_hot with VIN = 1.8 V.
+The 1 to 10 to 1 mA step at the five corners. Of the five shown, the undershoot and the overshoot are largest at ss_hot with VIN = 1.8 V.
 
 ![Main and sense loop gain](plots/loop_gain.png)
 
@@ -155,7 +158,7 @@ The drawn core comes from `make core-plot` (`scripts/core_plot.py`), which draws
 - Only the core is drawn. Every other block is a schematic with estimated wire loads. The extraction is capacitance only, so the VIN and VOUT bus drops seen by the sense fingers are calculated by hand in `layout/core.md` and not simulated.
 - The mismatch runs cover the monitor bench, with 16 fixed seeds at tt at both VIN ends, and the full-range profile, with 4 fixed seeds at ff_cold with VIN = 3.3 V. The 64-seed monitor spread by device group (`doc/monitor_spread.md`) runs outside CI.
 - The crossed corners (doc/crossed_corners.md) were run outside CI with each block's shortest bench. The fullrange, function and mismatch benches were not run there.
-- Newton finds the operating point of every run of `signoff run signoff/macsel.toml`, and no run takes ngspice's transient fallback (`doc/failures/operating_point.md`).
+- Newton finds the operating point of every bench run of `signoff run signoff/macsel.toml`. One ngspice run inside the model bench, the gate ramp of the core's block bench at ss_cold, still takes ngspice's transient fallback (`doc/failures/operating_point.md`).
 - Line transients (steps on VIN), load edges faster than 1 us, and the monitor below 2 mA of load are not judged by any row.
 
 ## Rows that stay unmet
@@ -164,9 +167,9 @@ Three rows of the table are missed, and each stays listed in `signoff/pending` w
 
 | Row | Where it fails | Cause |
 |---|---|---|
-| undershoot | ss_hot at both VIN ends, ss_cold at 1.8 V | The dip path must stay gentler than the gate diode's transconductance to stay damped at 0.1 mA, and at ss_hot its mirror runs out of headroom near 45 uA of GATE current |
-| range_undershoot | every point | As for undershoot, from 0.1 mA, where the gate diode carries the least current. At ff_cold with VIN = 3.3 V the dip path rings over the 20 mA plateau |
-| range_overshoot | ss_hot and ff_hot at both VIN ends | The release sink's switch is held near 9 mA by its gate drive, which its comparator's drain headroom bounds |
+| range_undershoot | every corner at VIN = 1.8 V, and ss_hot at 3.3 V | VOUT is lowest about 200 ns into the step from 0.1 mA, before the gate pole lets the pass follow, and a lead large enough for that start costs the dip loop's margin at 20 mA |
+| range_undershoot_mismatch | sample 3 of the four at ff_cold, VIN = 3.3 V | The same light-load start, with the sample's draws |
+| range_ringing | ss_cold at VIN = 1.8 V | The release sink's dead zone lies above the amplifier's offset, so the sink turns on later and harder within the edge of the release from 20 mA |
 
 The stretch row psrr_100k is missed at VIN = 1.8 V, where the pass array nears the triode region at 20 mA and the loop gain at 100 kHz is too low. A stretch row gates nothing.
 

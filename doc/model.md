@@ -68,7 +68,7 @@ lines = model_lines(parameters)
 
 ## Agreement
 
-The table gives the undershoot of the 1 to 10 mA step at each corner's own VIN. The figures come from one `signoff sim signoff/macsel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, which took 4 min 19 s of wall time and 7 min 9 s of processor time. The transistors are the schematic blocks with Magic's extraction of the drawn core, fingers merged, and the model is fitted to the same netlist.
+The table gives the undershoot of the 1 to 10 mA step at each corner's own VIN. The figures come from one `signoff sim signoff/macsel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, which took 4 min 19 s of wall time and 7 min 9 s of processor time. The transistors are the schematic blocks with Magic's extraction of the drawn core, fingers merged, and the model is fitted to the same netlist. That run predates the present release sink (overshoot attempts 31 to 35), which the model's sink form does not follow in its feed out of Cz. The datasheet's model agreement table comes from `signoff run signoff/macsel.toml` on the present design.
 
 | Corner | VIN | Transistors | Model | Error |
 |---|---|---|---|---|

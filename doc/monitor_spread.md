@@ -6,7 +6,7 @@ The figures come from `make spread-record`, which runs the `monitor_spread` benc
 
 | Group | Sigma at 2 mA | Sigma at 5 mA | Sigma at 10 mA | Sigma at 20 mA |
 |---|---|---|---|---|
-| Every device | 2.65 % | 1.96 % | 1.54 % | 1.22 % |
+| Every device | 2.32 % | 1.71 % | 1.34 % | 1.06 % |
 | Sense fingers | 2.68 % | 1.91 % | 1.46 % | 1.12 % |
 | Pass array | 0.41 % | 0.35 % | 0.31 % | 0.28 % |
 | OTA, follower, M4 and dummies | 0.07 % | 0.05 % | 0.04 % | 0.04 % |
@@ -15,15 +15,16 @@ The figures come from `make spread-record`, which runs the `monitor_spread` benc
 | Bias, amplifier, paths, sink, divider | 0.07 % | 0.05 % | 0.04 % | 0.03 % |
 | Root sum of the groups | 2.85 % | 2.06 % | 1.60 % | 1.25 % |
 
-The mean error with every device mismatched is +1.14 % at 2 mA, +0.31 % at 5 mA, -0.10 % at 10 mA, -0.41 % at 20 mA. The largest is +7.16 % at 2 mA in tt_vdd_3.3_sample_6.
+The mean error with every device mismatched is +1.05 % at 2 mA, +0.20 % at 5 mA, -0.22 % at 10 mA, -0.53 % at 20 mA. The largest is +6.22 % at 2 mA in tt_vdd_3.3_sample_43.
 
 | Current drawn at rest (0.1 mA load) | Least | Greatest |
 |---|---|---|
-| Release sink, from VOUT | 2.56e-05 uA | 0.0196 uA |
+| Release sink, from VOUT | 1.24e-05 uA | 5.3e-05 uA |
 | bias, from VIN | 5.94 uA | 8.84 uA |
 | core, from VIN | 119 uA | 121 uA |
-| error_amp, from VIN | 4.17 uA | 5.55 uA |
-| monitor_mirror, from VIN | 0.939 uA | 1.17 uA |
-| release_sink, from VIN | 0.8 uA | 1.21 uA |
+| error_amp, from VIN | 3.01 uA | 4.01 uA |
+| monitor_mirror, from VIN | 0.975 uA | 1.16 uA |
+| release_sink, from VIN | 1.9 uA | 4.08 uA |
+| transient_paths, from VIN | 8.27 uA | 12.9 uA |
 
-From 2 to 20 mA the sink draws at most 0.0178 uA from VOUT in any sample.
+From 2 to 20 mA the sink draws at most 5.28e-05 uA from VOUT in any sample.

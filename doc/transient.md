@@ -113,21 +113,21 @@ The tightest is the shunt, whose drain is the input node itself; on ff_hot it ke
 
 ## The release sink
 
-The release sink (`circuit/release_sink.spice`) pulls VOUT down while VFB is above VREFS by more than its dead zone, capped at 160 times the driver copy. Its comparator XMC and follower XMA have their wells at VIN, so the body effect lifts their common source by 0.24 V at VIN = 1.8 V and by 0.64 V at 3.3 V, and XMC keeps its drain headroom with SD above 1.2 V. A 1.5 pF lead XCML from VOUT to SD puts a zero near the SD pole. The feed XMZ, a replica of the switch, takes about 20 uA out of Cz at 10 mA of sink, so the driver turns off within the edge. Its gate follows SD through 2 pF and rests at VSS, so it closes no DC loop (doc/failures/sink_feed_operating_point.md). Because its dead zone lies above VREFS and the dip path's below, the sink never conducts with the dip path.
+The release sink (`circuit/release_sink.spice`) pulls VOUT down while VFB is above VREFS by more than its dead zone, capped at 160 times the driver copy. Its comparator XMC and follower XMA have their wells at VIN, so the body effect lifts their common source by 0.24 V at VIN = 1.8 V and by 0.64 V at 3.3 V, and XMC keeps its drain headroom with SD above 1.2 V. A 1 pF lead XCML from VOUT to SD puts a zero near the SD pole. The feed XMZ, a replica of the switch, takes about 20 uA out of Cz at 10 mA of sink, so the driver turns off within the edge. Its gate follows SD through 2 pF and rests at VSS, so it closes no DC loop (doc/failures/sink_feed_operating_point.md). Its dead zone, twice its comparator's rest current or about 23 mV on VFB at 27 C, lies above the amplifier's offset, so the sink draws nothing from VOUT at rest (doc/failures/sink_rest_current.md). Because it lies above VREFS and the dip path's below, the sink never conducts with the dip path.
 
 `paths/sink.sp` holds N1 at its closed-loop value, forces a quarter and then half of the load into VOUT, so that the sink carries it, and breaks the loop at VSNS as the loop bench does. The figures come from
 
-`signoff sim paths/paths.toml sink --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=1m,20m -j 4`.
+`signoff sim paths/paths.toml sink --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=1m,20m -j 2`.
 
 | Corner | 1 mA, sink 0.25 mA | 1 mA, sink 0.5 mA | 20 mA, sink 5 mA | 20 mA, sink 10 mA |
 |---|---|---|---|---|
-| tt | 34.4 deg, 1.8 MHz | 38.4 deg, 2.0 MHz | 53.8 deg, 3.7 MHz | 50.0 deg, 4.6 MHz |
-| ss_hot | 36.0 deg, 1.4 MHz | 40.5 deg, 1.6 MHz | 67.9 deg, 2.2 MHz | 67.0 deg, 2.8 MHz |
-| ss_cold | 37.7 deg, 1.6 MHz | 41.1 deg, 1.8 MHz | 58.9 deg, 3.2 MHz | 51.9 deg, 4.2 MHz |
-| ff_cold | 31.9 deg, 2.2 MHz | 35.4 deg, 2.4 MHz | 47.6 deg, 4.9 MHz | 42.6 deg, 6.1 MHz |
-| ff_hot | 31.2 deg, 1.9 MHz | 35.0 deg, 2.2 MHz | 49.5 deg, 4.0 MHz | 48.4 deg, 4.8 MHz |
+| tt | 23.7 deg, 2.4 MHz | 26.6 deg, 2.7 MHz | 35.2 deg, 5.3 MHz | 31.8 deg, 6.4 MHz |
+| ss_hot | 25.0 deg, 1.9 MHz | 28.2 deg, 2.2 MHz | 54.9 deg, 3.3 MHz | 54.1 deg, 4.0 MHz |
+| ss_cold | 25.6 deg, 2.2 MHz | 28.8 deg, 2.4 MHz | 42.4 deg, 4.6 MHz | 35.4 deg, 5.8 MHz |
+| ff_cold | 22.1 deg, 2.9 MHz | 25.1 deg, 3.2 MHz | 29.2 deg, 6.8 MHz | 24.9 deg, 8.2 MHz |
+| ff_hot | 22.2 deg, 2.5 MHz | 24.5 deg, 2.9 MHz | 31.3 deg, 5.7 MHz | 30.4 deg, 6.6 MHz |
 
-The sink keeps 45 deg while it carries 5 to 10 mA, except at ff_cold with 10 mA (42.6 deg), and misses it at every corner while it carries under a milliampere, where its own slope is steep against the small surplus. The full-range profile passes through that region at the end of every release, and it leaves at most 3 extrema beyond 25 mV (doc/attempts/overshoot.md, attempt 34).
+The sink misses 45 deg at every point but ss_hot at 20 mA. With the 1.5 pF lead of overshoot attempt 34 the same run gave 31.2 to 41.1 deg at 1 mA and 42.6 to 67.9 deg at 20 mA, and the smaller lead of attempt 35 trades that margin for the overshoot that its wider dead zone costs. The sink conducts only within a release, and the full-range profile passes through these points within the edge, where the fullrange bench counts at most 4 extrema beyond 25 mV at the ten points (doc/attempts/overshoot.md, attempt 35). Rule 3 is therefore not met by the sink, and the ringing row that it bounds is listed in `signoff/pending`.
 
 ## A second idea: conductance at GATE
 

@@ -13,6 +13,6 @@ Before attempt 2 the sources of the spread were separated in ngspice decks run b
 
 The full design's 16-sample run (core extracted, attempt 2's sense path) spread 2.7 % sigma at 2 mA and 1.3 % at 20 mA, twice the figures of attempt 2's own 16 seeds. `make spread-record` attributes it again with 64 fixed seeds at tt and both VIN ends, running the monitor once with every device mismatched and once for each device group with mismatch on that group alone (the kit's `mm_ok` switch of every other instance set to 0). Its results are in `doc/monitor_spread.md`, written by `scripts/spread.py`.
 
-With every device mismatched the sigma is 2.65 % at 2 mA and 1.22 % at 20 mA, and the largest error is +7.16 % at 2 mA. The sense fingers alone give 2.68 % and 1.12 %, and the NMOS mirror, the PMOS mirror and the pass array 0.4 to 0.6 % each, so the root sum of the groups matches the whole within the spread of a 64-sample estimate. The 16-sample spread was therefore real, and the 1.5 % of attempt 2 was a low draw of 16 seeds. The sense fingers' threshold and length draws dominate, and their share falls with gm/ID toward 20 mA, which a two-point trim must follow.
+With every device mismatched the sigma is 2.32 % at 2 mA and 1.06 % at 20 mA, and the largest error is +6.22 % at 2 mA. The sense fingers alone give 2.68 % and 1.12 %, and the NMOS mirror, the PMOS mirror and the pass array 0.3 to 0.6 % each, so the root sum of the groups (2.85 % and 1.25 %) matches the whole within the spread of a 64-sample estimate. The 16-sample spread was therefore real, and the 1.5 % of attempt 2 was a low draw of 16 seeds. The sense fingers' threshold and length draws dominate, and their share falls with gm/ID toward 20 mA, which a two-point trim must follow. These figures come from the design with the release sink of overshoot attempt 35 (`make spread-record SPREAD_JOBS=6`, 22 min of wall time on 8 cores), and Newton found every operating point of its 128 runs.
 
-No standing current from VOUT reads as load. The release sink draws at most 0.02 uA from VOUT at rest and 0.018 uA from 2 to 20 mA in any of the 128 runs, under 0.001 % of the 2 mA reading, because its dead zone of 1.5 times the comparator's rest current exceeds the offset of every sample.
+No standing current from VOUT reads as load. The release sink draws at most 53 pA from VOUT at rest and from 2 to 20 mA in any of the 128 runs, and the transient paths draw nothing from VOUT, because their leads are capacitors. With the sink of overshoot attempt 34, whose dead zone was 1.5 times its comparator's rest current, the same record showed the sink drawing 7.6 and 12.4 uA at rest in sample 4, where the amplifier's offset holds VFB 16.5 mV high (doc/failures/sink_rest_current.md). Its dead zone is now twice that rest current.

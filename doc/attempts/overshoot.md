@@ -129,7 +129,8 @@ At the end of the release from 20 mA the sink's comparator XMC had 30 mV between
 | 31 | Two stronger sinks with a faster comparator | VOUT rang by 150 to 450 mV at 10 to 12 MHz at ss_hot and ff_cold with VIN = 3.3 V, and grew for 6 us at ss_hot (doc/failures/sink_dip_relaxation.md) |
 | 32 | Wells of the follower and the comparator at VIN, the comparator 16 followers wide at 2 uA of rest current, a lead XCML from VOUT to SD, the switch 768 um by 0.6 um, XMCAP 1200 um | 243 mV at ss_hot with VIN = 3.3 V, but VOUT stayed 80 mV high 30 us after the edge, because the sink held the driver on (doc/failures/sink_holds_driver.md) |
 | 33 | Attempt 32 with a replica of the switch, XMZ, that takes about 20 uA out of Cz at 10 mA of sink | the same figures as attempt 34 to within 0.2 mV and two extrema, but the operating point came from the transient fallback at ss_cold with VIN = 1.8 V (XMZ's source on SY) or in two of the four samples (source on VSS) |
-| 34 | Attempt 33 with XMZ's gate coupled to SD through 2 pF and resting at VSS (the design) | see below |
+| 34 | Attempt 33 with XMZ's gate coupled to SD through 2 pF and resting at VSS | see below; the amplifier's offset held the sink on at rest in one of 64 samples (doc/failures/sink_rest_current.md) |
+| 35 | Attempt 34 with the dead zone at twice the comparator's rest current and a 1 pF lead (the design) | see below |
 
 Attempt 34 comes from `signoff sim signoff/macsel.toml fullrange step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at vdd=1.8,3.3 --samples 0 -j 4` on the extracted core (fingers merged) with every other block on the schematic. The release from 20 mA stays within 250 mV at all ten points, and no edge leaves more than 3 extrema beyond 25 mV.
 
@@ -159,3 +160,22 @@ The release path of the third form is a differential pair like the dip path, who
 | 60 | 16.6 kOhm, copy fed a quarter unit at rest (kept on that form) | 255 mV | 201 mV, 13 extrema | 369 mV |
 
 With attempt 60 the 10 to 1 mA release at ss_hot and VIN = 1.8 V is 5 mV over its row, where the second form met it at 196 mV, and the release from 20 mA stays over its row at ss_hot. In four mismatch samples at ff_cold and VIN = 3.3 V the release from 20 mA overshoots by 113 to 359 mV. The release path's slope was halved twice to keep its loop damped, which leaves the charge to the sink and to the drain of Cz.
+
+Attempt 35 widens the sink's dead zone so that the amplifier's offset cannot hold it on at rest. A later onset raises the overshoot, and a smaller lead gives it back. Each variant was run with `signoff sim signoff/macsel.toml fullrange step --corner ss_hot --at vdd=1.8,3.3 --samples 0 -j 4` or `signoff sim signoff/macsel.toml fullrange --corner ss_cold,ss_hot --at vdd=1.8,3.3 --samples 0 -j 3`, where the release from 20 mA is highest and rings most.
+
+| Dead zone, times the rest current | Lead XCML | Other change | 20 to 0.1 mA, ss_hot, 1.8 V | 20 to 0.1 mA, ss_hot, 3.3 V | Extrema, ss_cold, 1.8 V | 10 to 1 mA, ss_hot, 3.3 V |
+|---|---|---|---|---|---|---|
+| 1.5 (attempt 34) | 1.5 pF | | 237.3 mV | 242.7 mV | 3 | 231.3 mV |
+| 1.75 | 1.5 pF | | 245.3 mV | 249.0 mV | not run | 235.8 mV |
+| 2 | 1.5 pF | | 251.5 mV | 255.2 mV | not run | 238.8 mV |
+| 2.5 | 1.5 pF | | 262.1 mV | 264.6 mV | not run | 242.9 mV |
+| 2 | 2.5 pF | | 267.6 mV | 264.7 mV | not run | 238.8 mV |
+| 1.75 | 1 pF | | 234.3 mV | 245.5 mV | 4 | 232.8 mV |
+| 1.75 | 1.25 pF | | 240.1 mV | 245.5 mV | 5 | not run |
+| 2 | 1.25 pF | | 246.6 mV | 250.6 mV | 5 | not run |
+| 2 | 1 pF | diode XMD 0.6 um wide | 241.0 mV | 247.7 mV | 5 | not run |
+| 2 | 1.5 pF | diode XMD 0.6 um wide | 251.7 mV | 255.3 mV | 5 | not run |
+| 2 | 1 pF | cap at 120 times the driver current | 241.0 mV | 247.7 mV | 5 | not run |
+| 2 (attempt 35) | 1 pF | | 240.9 mV | 247.7 mV | 4 | 237.3 mV |
+
+Every wider dead zone leaves 4 or 5 extrema beyond 25 mV at ss_cold with VIN = 1.8 V. They fall within the 1 us edge, while the sink holds VOUT near 1.3 V and turns on later and harder than with the narrower dead zone, so it pulls VOUT down by about 130 mV and lets go once more before the edge ends. The figures of attempt 35 at every corner come from `signoff run signoff/macsel.toml` and are given in the README and the datasheet.

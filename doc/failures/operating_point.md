@@ -25,3 +25,13 @@ At the crossed corner ss_bcs_cold (doc/crossed_corners.md) Newton still fails in
 **Cause.** Not found for those four samples. Every node of the new paths has a defined rest state (their inputs rest low on a starved sink, their mirror gates are pulled to VIN or VSS), so the paths add no node that rests between two off devices.
 
 **Fix.** None yet; the fallback stays the last resort, as above.
+
+## With the present release sink
+
+**Seen.** The release sink of overshoot attempts 31 to 33 put Newton back at its limit. Its feed out of Cz, XMZ, made the fullrange bench fall back at ss_cold with VIN = 1.8 V, or in two of the four samples at ff_cold with VIN = 3.3 V, depending on where its source was tied (doc/failures/sink_feed_operating_point.md). The light-load lead of undershoot attempt 44 made the step, fullrange, loop and psrr benches fall back at ss_cold with VIN = 1.8 V (doc/failures/light_lead_operating_point.md).
+
+**Cause.** Each of them closed a DC loop beside the amplifier's own (XMZ through Cz, and the lead's gate-diode copy through GATE), or added a bias-driven node where the operating point at ss_cold sits near the edge of what Newton solves.
+
+**Fix.** XMZ's gate is coupled to SD through a capacitor and rests at VSS, and the light-load lead was not kept. The sink's rest state is defined: SD rests low on the dead-zone sink XMK, SY on XMCAP, and ZG on XMZH. In `signoff run signoff/macsel.toml` of the commit that carries this note, Newton finds the operating point of every bench run, mismatch samples included, and signoff's note on the fallback is gone.
+
+One ngspice run inside the model bench still takes the fallback: the gate ramp of `model/benches/core.sp` at ss_cold. The ramp starts with GATE at VIN, so the pass array and the sense finger are off, and the sense loop's drain SD (2.5 mV) and the OTA's output EQ (at VIN) rest on devices that carry no current. Starting the ramp 0.15 V below VIN, or 200 gmin and source steps, did not make Newton converge. The fit reads the gate capacitance from the falling part of the ramp, which starts 1 us after the operating point, so the fallback does not enter the fitted values. It stays listed in `signoff/pending`.
