@@ -32,11 +32,12 @@ XMD SD SD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCML VOUT SD cap_cmim w=25.8u l=25.8u
 
 * sink
-* 0.6 um long, because SD is no longer held under 1.2 V; about 10 mA with SD near 1.1 V
+* 0.6 um long, because SD can rise past 1.5 V; about 10 mA with SD near 1.1 V
 XMO VOUT SD SY VSS sg13_hv_nmos w=768u l=0.6u ng=64 as=149.5p ad=145.9p ps=816.9u pd=792.3u
 * cap at 160 times the driver current, 1.5 times wider than the cap needs, so that SY
 * stays near 0.1 V at 10 mA
 XMCAP SY CAPG VSS VSS sg13_hv_nmos w=1200u l=1u ng=120 as=231p ad=228p ps=1266u pd=1246u
+
 * feed out of Cz
 * A replica of the switch, about 20 uA at 10 mA of sink, so the driver turns off within
 * the edge while the sink holds VOUT. Its gate follows SD through XCZ and rests at VSS,
