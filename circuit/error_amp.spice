@@ -11,8 +11,9 @@ XM1 FA VFB TAIL TAIL sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM2 FB VREFS TAIL TAIL sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * soft start
-* 1 MOhm against 20 pF lets the reference, and VOUT, rise over about 20 us at power-up,
-* so the slow Cz node is never wound up past its final value
+* 1 MOhm against 20 pF lets the reference rise over about 20 us at power-up, so the
+* slow Cz node is never wound up past its final value. VOUT stays low until the
+* amplifier has charged Cz, and then follows twice the reference.
 XRSS VREF VREFS VSS rhigh w=0.5u l=340u
 XCSS VREFS VSS cap_cmim w=115u l=115u
 

@@ -98,10 +98,12 @@ R13 to R17 (third table), whose figures come from the same run.
      - Injection at VSNS leaves a boost coupled to VOUT in the loop, so the
        margin reads high.
      - Hides a phase-margin miss
-     - Every transient path sits in its dead zone at rest, where its output
-       carries only leakage (2.4 nA on GATE and 49 nA in the sink at ff_hot
-       in hand-run operating points), so it has no small-signal gain.
-     - Row ``phase_margin`` (loop bench)
+     - At the nominal corners every transient path sits in its dead zone at
+       rest, where its output carries only leakage (2.4 nA on GATE and 49 nA
+       in the sink at ff_hot in hand-run operating points), so it has no
+       small-signal gain. With mismatch a path can rest partly on and lower
+       the margin, and no row judges the loop under mismatch.
+     - Row ``phase_margin`` (loop bench), at the corners without mismatch
    * - S4
      - The sense loop at 0.1 mA: the SD pole falls with M4's current and no row
        checks it.

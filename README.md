@@ -15,7 +15,7 @@ VREF -[10k]-+--[soft start]--+ VREFS                VIN -----+-------------+----
 [bias: beta multiplier, start-up, cascode biases] feeds every block
 ```
 
-The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference VREFS through PMOS comparators. Each comparator feeds a low-voltage input held near 0.25 V by a common-gate NMOS, and a capacitor from VSNS adds a lead on the falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current, and a replica of its switch takes current out of Cz while it conducts. At rest the paths and the sink carry only leakage, so they have no small-signal gain, and together they draw less standing current than the amplifier.
+The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load. Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference VREFS through PMOS comparators. Each comparator feeds a low-voltage input held near 0.25 V by a common-gate NMOS, and a capacitor from VSNS adds a lead on the falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current, and a replica of its switch takes current out of Cz while it conducts. At rest the paths and the sink carry only leakage at the nominal corners, so they add no small-signal gain there, and together they draw less standing current than the amplifier. With mismatch a path can rest partly on, mostly at the slow cold corner, and it then adds gain to the main loop and lowers its phase margin. No row judges the loop under mismatch.
 
 ## Results
 

@@ -40,9 +40,9 @@ You tie VSNS to VOUT at the load. The monitor reads the current that leaves VOUT
 
 ## Operation
 
-The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver, which is loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load and the gate pole moves with it. A resistive divider in rppd feeds half of VOUT back as VFB. The reference is soft-started through 1 MOhm and 20 pF, and a reset empties that capacitor until the bias is up, so VOUT rises over about 20 us at power-up.
+The error amplifier is a PMOS-input folded cascode whose pair runs near threshold. Its output N1 carries Rz-Cz to ground and drives an NMOS gate driver, which is loaded by a diode PMOS at 1:100 to the pass array, so the driver current follows the load and the gate pole moves with it. A resistive divider in rppd feeds half of VOUT back as VFB. The reference is soft-started through 1 MOhm and 20 pF, and a reset empties that capacitor until the bias is up, so the reference rises over about 20 us at power-up. VOUT stays near 0 V after the supply ramp until the amplifier has charged Cz. It then steps up within a few microseconds to twice the soft-started reference and follows the reference for the rest of the rise. The delay before the step depends on temperature and supply, and the start-up plot shows it at tt.
 
-Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference through PMOS comparators, each into a low-voltage common-gate input held near 0.25 V, and a capacitor from VSNS adds a lead on a falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz, so that the amplifier catches up within the edge. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current, and a replica of its switch takes current out of Cz while it conducts. At rest the paths and the sink carry no current from VOUT, so they add no small-signal gain and little ground current. `doc/transient.md` gives the bounds that set their sizes and the loop that each closes.
+Two transient paths (`circuit/transient_paths.spice`) compare VFB with the soft-started reference through PMOS comparators, each into a low-voltage common-gate input held near 0.25 V, and a capacitor from VSNS adds a lead on a falling or rising VOUT. Past a dead zone set by ratioed currents, the dip path sinks current from GATE and puts twice that into Cz, and the release path sources current into GATE and takes half that out of Cz, so that the amplifier catches up within the edge. A release sink pulls VOUT down after a load release, capped at 160 times a copy of the driver current, and a replica of its switch takes current out of Cz while it conducts. At rest the paths and the sink carry only leakage at the nominal corners, so they add no small-signal gain there and little ground current. With mismatch a path can rest partly on, mostly at the slow cold corner, and it then adds gain to the main loop and lowers its phase margin. No row judges the loop under mismatch. `doc/transient.md` gives the bounds that set their sizes and the loop that each closes.
 
 The monitor is the replica current detector of Class-G PA supply modulators (Qing Liu, *Study on Wideband Voltage Controlled Oscillator and High Efficiency Power Amplifier ICs for Wireless Communications*, Waseda University, 2012, section 4.3.3). A sense PMOS of two unit fingers shares the gate of the 500-finger pass array, and a five-transistor OTA forces the sense drain (SD) to VOUT through a series PMOS (M4), so channel-length modulation and triode operation near dropout drop out of the ratio. The sense current then folds through an NMOS mirror with a cascoded output and a PMOS cascode mirror to IMON.
 
