@@ -70,7 +70,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, OpenVAF, M
 | `make records` | Runs the records that are too long for CI on the Verilog-A model (PSRR from 10 Hz to 10 MHz, a load profile of 3.5 ms), each against the transistors at a few points, and writes `doc/records.md`; `make psrr-record` and `make profile-record` run one each |
 | `make check` | Runs the test command `python3 -m pytest -q tests`, builds the layout and its merged extraction, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Every target installs the Python packages of `requirements.txt` first. `make gmid` builds the gm/ID tables used for sizing (see `doc/gmid.md`), and `python3 scripts/results_table.py --readme README.md --datasheet doc/datasheet.md` rewrites the results tables here and in the datasheet from the last runs of both configurations, and `make plots` redraws the datasheet's plots from the last run of `signoff/macsel.toml`. CI runs `.ci/run`, which does what `make check` does. `.ci/run` on a clean clone took 19 minutes 23 seconds of wall time on 8 cores. Of that, `signoff run signoff/macsel.toml` spent 14.2 minutes on its rows and 3.8 minutes on the two planted faults.
+Every target installs the Python packages of `requirements.txt` first. `make gmid` builds the gm/ID tables used for sizing (see `doc/gmid.md`), and `python3 scripts/results_table.py --readme README.md --datasheet doc/datasheet.md` rewrites the results tables here and in the datasheet from the last runs of both configurations, and `make plots` redraws the datasheet's plots from the last run of `signoff/macsel.toml`. CI runs `.ci/run`, which does what `make check` does. `.ci/run` on a clean clone took 13 minutes 11 seconds of wall time on 8 cores. Of that, `signoff run signoff/macsel.toml` spent 9.7 minutes on its rows and 2.5 minutes on the two planted faults.
 
 The crossed corners (slow transistors with fast passives and the reverse, fast and hot at VIN = 1.8 V, slow and cold at VIN = 3.3 V, and the skewed process corners) are run by hand outside CI from `corners/`; `doc/crossed_corners.md` gives the commands and results.
 
